@@ -1,0 +1,101 @@
+# Conversion gain at the tuned code: an AC trim search over the 16 codes,
+# then a transient of the whole chain at the code picked.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl sim.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {hg lp}} {
+    puts stderr "usage: tclsh bench/conv.tcl hg|lp"
+    exit 2
+}
+set hgmode [expr {$mode eq "hg" ? 1 : 0}]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "$name is not set: run this bench through signoff"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set rf_amplitude 2e-3   ;# open-circuit, so 1 mV reaches a matched pin
+
+proc deck {title code control} {
+    global env root hgmode rf_amplitude
+    return [join [list \
+        "* $title" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root spice siemix.sp]" \
+        ".param code=$code hgmode=$hgmode rfamp=$rf_amplitude rfac=1 enstart=1 ten=0" \
+        ".include [file join $root bench fixture.sp]" \
+        ".options reltol=1e-4 method=gear" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        $control \
+        ".endc" \
+        ".end"] \n]
+}
+
+# TRIM SEARCH
+if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
+    set code [expr {int(round($env(SIGNOFF_CODE)))}]
+    if {$code < 0 || $code > 15} {
+        puts stderr "code $env(SIGNOFF_CODE) is outside 0 to 15"
+        exit 2
+    }
+    puts "code forced to $code, no trim search"
+} else {
+    set control {}
+    for {set c 0} {$c < 16} {incr c} {
+        lappend control "alterparam code=$c" "reset" \
+            "ac lin 301 1.0e9 2.2e9" \
+            "let balun = mag(v(xdut.outp)-v(xdut.outn))" \
+            "wrdata trim_$c.dat balun"
+    }
+    sim::write [file join $dir trim.sp] [deck "conv $mode trim search" 0 [join $control \n]]
+    sim::run $dir trim.sp
+    set codes {}
+    set centres {}
+    for {set c 0} {$c < 16} {incr c} {
+        set data [measure::read_wrdata [file join $dir trim_$c.dat]]
+        set fc [measure::peak_frequency [dict get $data frequency] [dict get $data balun]]
+        lappend codes $c
+        lappend centres $fc
+        puts [format "trim code %2d centre %.1f MHz" $c [expr {$fc / 1e6}]]
+    }
+    set code [measure::trim_pick $codes $centres $sim::f_rf]
+    set fc [lindex $centres $code]
+    puts [format "fc_mhz = %.2f" [expr {$fc / 1e6}]]
+}
+
+# TRANSIENT AT THE TUNED CODE
+# Three IF periods: the first settles, the last two are the DFT window.
+set samples [expr {2 * 385 * $sim::per_rf}]
+set stop [expr {3 * $sim::t_if}]
+set control [list \
+    "save v(rf) v(rfin) v(ifp) v(ifn) i(vsupply)" \
+    "tran $sim::step $stop 0 $sim::max_step" \
+    "linearize" \
+    "let vif = v(ifp)-v(ifn)" \
+    "let idd = -i(vsupply)" \
+    "wrdata chain.dat v(rf) v(rfin) vif idd"]
+sim::write [file join $dir chain.sp] [deck "conv $mode chain at code $code" $code [join $control \n]]
+sim::run $dir chain.sp
+set data [measure::read_wrdata [file join $dir chain.dat]]
+
+lassign [sim::tail $data v(rf) $samples] times source
+lassign [sim::tail $data v(rfin) $samples] times pin
+lassign [sim::tail $data vif $samples] times output
+lassign [sim::tail $data idd $samples] times supply
+set source_amplitude [lindex [measure::tone $times $source $sim::f_rf] 0]
+set pin_amplitude [lindex [measure::tone $times $pin $sim::f_rf] 0]
+set if_amplitude [lindex [measure::tone $times $output $sim::f_if] 0]
+set idd [expr {[tcl::mathop::+ {*}$supply] / [llength $supply]}]
+
+# Gain from the available source voltage, half the open-circuit amplitude,
+# so that a poor input match costs gain here as it does in the system.
+puts "code = $code"
+puts [format "gain_db = %.3f" [measure::gain_db $if_amplitude [expr {$source_amplitude / 2}]]]
+puts [format "gain_pin_db = %.3f" [measure::gain_db $if_amplitude $pin_amplitude]]
+puts [format "idd_ma = %.4f" [expr {$idd * 1e3}]]

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the
+specification and the plan. Each finding below came with a failing case that
+was worked by hand against the locked coil model and the kit's model cards. A
+second reading of the plan added R9. The plan was fixed for every finding and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bank section returned to vss on one side moves the balun phase by
+       only 2 to 4 degrees at tt, because each tank half has a common-mode
+       impedance of a few ohms from the tap. A bank fault can't be caught by
+       the phase rows.
+     - blocker
+     - The phase fault swaps the pins of the tapped coil instead (tap on
+       outn, an end on vdd), which gives about 358 degrees.
+     - The fault entry on phase_hg. Not built yet, listed in
+       ``signoff/pending`` under ``faults``.
+   * - R2
+     - Once balun, bank and mixer have layouts, the benches simulate the
+       extracted netlists, so a fault that patches only a schematic changes
+       nothing.
+     - major
+     - A fault in a drawn block patches both the schematic and
+       ``layout/core.tcl`` and rebuilds with ``make layout pex``.
+     - ``signoff run --only faults`` after the core is drawn. Not built yet.
+   * - R3
+     - rsil is 35% high at ss_hot, so mixer loads sized at ss_cold leave the
+       IF common mode at 0.57 to 0.68 V with the switches in triode. At
+       ff_cold the loads cost 3.3 dB of mixer gain.
+     - major
+     - Headroom is closed at ss_hot (load drop at most 0.38 V) and at ss_cold
+       (RF pair saturated) with one LO common mode. The gain floor is taken
+       at ff_cold and rsil time constants at ss_hot.
+     - The ``mixer_op`` bench, which prints Vds minus Vdsat of every mixer
+       device and the IF common mode at every corner, with its own rows in
+       ``signoff/siemix.toml``. ``wake_lp`` runs at ss_hot.
+   * - R4
+     - A bias node with a 1 us time constant reaches 1 dB of its final gain
+       2.22 us after en, but a final gain taken from the end of a 3 us run
+       reads 1.96 us. Unsliding one-period windows quantise by 244 ns and a
+       run that never settles still gave a number.
+     - major
+     - The final gain comes from a steady-state transient in the same deck.
+       Windows of one IF period slide in quarter-period steps, and a run whose
+       last windows are more than 0.2 dB from the final gain prints no figure.
+     - tcltest cases of ``measure::wake_time``: 1 us reads 2.2 us, 0.3 us
+       reads 0.67 us, a moving envelope fails. The ``wake_hg`` and ``wake_lp``
+       benches use that procedure.
+   * - R5
+     - With no shared results the model bench reran both wake and chain
+       transients at every corner, and a fault on it reran all of that:
+       170 to 290 CPU minutes, past the CI limit on 2 cores.
+     - major
+     - The model takes its wake-up delay from a bias-only transient, its
+       balun parameters from AC and its mixer gain from 0.7 us chain
+       transients. Faults are aimed at short benches.
+     - The CPU time of every bench at tt and ss_cold, taken from the sign-off
+       logs, is recorded in the README. The model bench is not built yet.
+   * - R6
+     - The plan accepted 30 to 80 ohm with 30 ohm of reactance, but
+       30 + j30 ohm is -7.5 dB and 80 + j30 ohm is -9.95 dB.
+     - minor
+     - The input impedance is held within 30 ohm of 61 ohm at both band
+       edges at every corner.
+     - The tcltest of ``measure::s11_db`` (30 + j30 ohm reads -7.5 dB) and
+       ``s11_hg``, which prints the impedance at 1545 and 1605 MHz.
+   * - R7
+     - 240 MHz in 15 equal capacitance steps gives frequency steps of 19.8
+       to 12.9 MHz, so a largest step of 16 MHz and a centre within 8 MHz
+       could not hold. A Q of 8 loses 0.39 dB at 30 MHz off centre.
+     - minor
+     - At least 240 MHz of range, a largest step of at most 20 MHz, a tuned
+       centre within 10 MHz and a flatness of 0.4 dB.
+     - ``make tune`` records all 16 centre frequencies per mode and corner,
+       with a test of the largest step. Not built yet. The ``conv`` benches
+       print the 16 centres of every run in their logs.
+   * - R8
+     - The noise budget added contributions in dB (3.1 dB). Combined as noise
+       factors the same parts give 2.6 dB, and the tank term was missing.
+     - minor
+     - The budget combines noise factors and names the tank term.
+     - ``nf_hg`` prints the five largest noise sources at 1575.42 MHz at
+       every corner, ss_hot included.
+   * - R9
+     - Gain taken over the loaded pin voltage hides the input mismatch. In
+       low power gm roughly halves and the input falls to about 30 ohm, so
+       the pin gets 0.375 of the source voltage instead of 0.5 and the
+       reported gain is 2.5 dB high. Low-power S11 is only a stretch row, so
+       nothing else would catch it.
+     - major
+     - Gain is the IF amplitude over half the open-circuit amplitude of the
+       50 ohm source, as seen by a system that drives the chip from 50 ohm.
+       The conv benches print the pin-referred figure as well.
+     - ``conv_hg`` and ``conv_lp`` (``gain_db`` and ``gain_pin_db``). The
+       wake benches take gain ratios against their own final gain, so the
+       definition does not move them. The model bench will use the same
+       definition.

@@ -1,0 +1,22 @@
+.include coils.sp
+
+.subckt siemix vdd vss rfin lop lon ifp ifn iref en mode code0 code1 code2 code3
+
+* BALUN AND COILS
+xbalun rfin lgin gate src outp outn vb1 vcas vdd vss siemix_balun
+xlg lgin gate coil_q8 l=9n
+xls src vss coil_q8 l=2.4n
+* the tap goes to vdd and the cascode drives the outp end, so outn swings in antiphase
+xtank outp vdd outn coil_tapped l=9n
+
+* TUNING BANK
+xbank outp outn code0 code1 code2 code3 vdd vss siemix_bank
+
+* MIXER
+xmixer outp outn lop lon ifp ifn vrf vtail vdd vss siemix_mixer
+
+* BIAS AND POWER-DOWN
+xbias iref vb1 vcas vrf vtail hg hgb pd pdb vdd vss siemix_bias
+xpwrdn en mode pd pdb hg hgb vb1 vcas vrf vtail vdd vss siemix_pwrdn
+
+.ends siemix

@@ -1,0 +1,46 @@
+.subckt siemix_bias iref vb1 vcas vrf vtail hg hgb pd pdb vdd vss
+
+* REFERENCE INPUT
+* Self-cascode pairs (short top, long bottom) hold the mirror copy in weak inversion,
+* where the plain long device still moved 12% with the drain at ff_cold.
+xmn_ref_top iref iref ref_mid vss sg13_lv_nmos w=2u l=0.5u
+xmn_ref_bottom ref_mid iref vss vss sg13_lv_nmos w=0.5u l=2u
+xmn_mirror_top_a pgate iref mirror_mid vss sg13_lv_nmos w=2u l=0.5u ; 8 uA intermediate branch
+xmn_mirror_bottom_a mirror_mid iref vss vss sg13_lv_nmos w=0.5u l=2u
+xmn_mirror_top_b pgate iref mirror_mid vss sg13_lv_nmos w=2u l=0.5u
+xmn_mirror_bottom_b mirror_mid iref vss vss sg13_lv_nmos w=0.5u l=2u
+xmn_dump iref pd vss vss sg13_lv_nmos w=1u l=0.13u ; sinks the reference in power-down
+
+* PMOS MIRROR
+xmp_diode pgate pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 2 uA/um unit density
+xmp_off pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; lifts the gate line in power-down
+
+* M1 REPLICA
+xmp_b1_lp vb1 pgate vdd vdd sg13_lv_pmos w=19.9u l=0.5u ng=10   ; 41.7 uA, trimmed for Vsd
+xmp_b1_hg b1_hg pgate vdd vdd sg13_lv_pmos w=29.1u l=0.5u ng=14 ; adds 58.3 uA
+xmp_b1_sw vb1 hgb b1_hg vdd sg13_lv_pmos w=8u l=0.13u ng=2      ; 10 mV drop at 58 uA
+xmn_b1_cas vb1 vcas b1_mid vss sg13_lv_nmos w=5u l=0.13u ng=1  ; one M2 finger
+xmn_b1_rep b1_mid vb1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1    ; one M1 finger
+
+* TAIL REPLICA
+xmp_tail_lp vtail pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1   ; 6.25 uA
+xmp_tail_hg tail_hg pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1 ; adds 6.25 uA
+xmp_tail_sw vtail hgb tail_hg vdd sg13_lv_pmos w=1u l=0.13u
+xmn_rf_rep vtail vrf rep_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1   ; one RF pair finger
+xmn_tail_rep rep_tail vtail vss vss sg13_lv_nmos w=2u l=0.26u ng=1   ; one tail finger
+
+* RF GATE BIAS
+* A narrow diode at 50 uA/um sits about one tail Vdsat above the RF pair Vgs and tracks it over the corners.
+xmp_rf vrf pgate vdd vdd sg13_lv_pmos w=6.25u l=0.5u ng=3 ; 12.5 uA in both modes
+xmn_rf_diode vrf vrf vss vss sg13_lv_nmos w=0.25u l=0.13u
+
+* CASCODE GATE
+* Two stacked diodes put vcas near 0.97 V in high gain, and the source clips it just under vdd
+* at 1.08 V. The M2 finger in the M1 replica copies the M1 Vds for any vcas in that range.
+xmp_cas_lp vcas pgate vdd vdd sg13_lv_pmos w=2.08u l=0.5u ng=1   ; 4.17 uA
+xmp_cas_hg cas_hg pgate vdd vdd sg13_lv_pmos w=2.92u l=0.5u ng=1 ; adds 5.83 uA
+xmp_cas_sw vcas hgb cas_hg vdd sg13_lv_pmos w=1u l=0.13u
+xmn_cas_top vcas vcas cas_mid vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmn_cas_bottom cas_mid cas_mid vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+
+.ends siemix_bias

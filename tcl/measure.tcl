@@ -1,0 +1,464 @@
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export read_wrdata tone window gain_db zin s11_db worst nf_db \
+        phase_diff imbalance_db peak_frequency trim_pick window_gains wake_time
+
+    variable pi [expr {acos(-1.0)}]
+    variable boltzmann 1.380649e-23
+    variable min_samples 8
+}
+
+# INPUT CHECKS
+
+proc measure::Fail {message} {
+    return -level 2 -code error -errorcode [list MEASURE $message] $message
+}
+
+proc measure::Number {name value} {
+    if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf +inf infinity -infinity}} {
+        Fail "$name is not a number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc measure::Positive {name value} {
+    set value [Number $name $value]
+    if {$value <= 0.0} {
+        Fail "$name must be positive, got $value"
+    }
+    return $value
+}
+
+proc measure::NumberList {name values {minimum 1}} {
+    if {[catch {llength $values} count]} {
+        Fail "$name is not a list"
+    }
+    if {$count < $minimum} {
+        Fail "$name holds $count values, at least $minimum are needed"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [Number "a value of $name" $value]
+    }
+    return $result
+}
+
+# The step is taken from the whole record, then every interval is held to it,
+# so a record with one dropped sample or ngspice's own time points fails.
+proc measure::UniformStep {times} {
+    set count [llength $times]
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    if {$step <= 0.0} {
+        Fail "times must increase"
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {abs(($time - $previous) - $step) > 1e-3 * $step} {
+            Fail "times are not uniformly spaced near $time (step $step)"
+        }
+        set previous $time
+    }
+    return $step
+}
+
+proc measure::Magnitude {re im} {
+    return [expr {hypot($re, $im)}]
+}
+
+# WRDATA FILES
+
+# A complex vector is written by ngspice as two columns with the same header
+# name. They are returned as real(NAME) and imag(NAME).
+proc measure::read_wrdata {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        Fail "cannot read wrdata file \"$path\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
+    }
+    if {[llength $lines] == 0} {
+        Fail "wrdata file \"$path\" is empty"
+    }
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[string is double -strict [lindex $header 0]]} {
+        Fail "wrdata file \"$path\" has no vector names (set wr_vecnames)"
+    }
+    set names {}
+    set index 0
+    while {$index < [llength $header]} {
+        set name [lindex $header $index]
+        if {[lindex $header $index+1] eq $name} {
+            lappend names "real($name)" "imag($name)"
+            incr index 2
+        } else {
+            lappend names $name
+            incr index
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        Fail "wrdata file \"$path\" repeats a vector name"
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    set row_number 0
+    foreach line [lrange $lines 1 end] {
+        incr row_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            Fail "wrdata file \"$path\" row $row_number has [llength $fields] fields, expected [llength $names]"
+        }
+        set column 0
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                Fail "wrdata file \"$path\" row $row_number holds \"$field\""
+            }
+            lset columns $column end+1 [expr {double($field)}]
+            incr column
+        }
+    }
+    if {$row_number == 0} {
+        Fail "wrdata file \"$path\" has no rows"
+    }
+
+    set result [dict create]
+    foreach name $names values $columns {
+        dict set result $name $values
+    }
+    return $result
+}
+
+# SPECTRAL
+
+proc measure::tone {times values freq} {
+    variable pi
+    variable min_samples
+    set times [NumberList times $times $min_samples]
+    set values [NumberList values $values $min_samples]
+    set freq [Positive freq $freq]
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        Fail "times and values differ in length ([llength $times] and [llength $values])"
+    }
+    set step [UniformStep $times]
+
+    set periods [expr {$count * $step * $freq}]
+    if {$periods < 0.999 || abs($periods - round($periods)) > 1e-3} {
+        Fail "the window holds $periods periods of $freq, not a whole number"
+    }
+    if {$step * $freq >= 0.5} {
+        Fail "$freq is above the Nyquist frequency of the samples"
+    }
+
+    set omega [expr {2.0 * $pi * $freq}]
+    set re 0.0
+    set im 0.0
+    foreach time $times value $values {
+        set angle [expr {$omega * $time}]
+        set re [expr {$re + $value * cos($angle)}]
+        set im [expr {$im - $value * sin($angle)}]
+    }
+    set re [expr {2.0 * $re / $count}]
+    set im [expr {2.0 * $im / $count}]
+    set amplitude [Magnitude $re $im]
+    set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+    if {$phase <= -180.0} {
+        set phase [expr {$phase + 360.0}]
+    }
+    return [list $amplitude $phase]
+}
+
+proc measure::window {times values t_start t_stop} {
+    variable min_samples
+    set times [NumberList times $times]
+    set values [NumberList values $values]
+    set t_start [Number t_start $t_start]
+    set t_stop [Number t_stop $t_stop]
+    if {[llength $times] != [llength $values]} {
+        Fail "times and values differ in length ([llength $times] and [llength $values])"
+    }
+    if {$t_stop <= $t_start} {
+        Fail "window stop $t_stop is not after its start $t_start"
+    }
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $t_start && $time < $t_stop} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    if {[llength $window_times] < $min_samples} {
+        Fail "window from $t_start to $t_stop holds [llength $window_times] samples, at least $min_samples are needed"
+    }
+    return [list $window_times $window_values]
+}
+
+# GAIN, IMPEDANCE AND NOISE
+
+proc measure::gain_db {out_amplitude in_amplitude} {
+    set out_amplitude [Positive out_amplitude $out_amplitude]
+    set in_amplitude [Positive in_amplitude $in_amplitude]
+    return [expr {20.0 * log10($out_amplitude / $in_amplitude)}]
+}
+
+proc measure::zin {vpin_re vpin_im vsource rsource} {
+    set vpin_re [Number vpin_re $vpin_re]
+    set vpin_im [Number vpin_im $vpin_im]
+    set vsource [Positive vsource $vsource]
+    set rsource [Positive rsource $rsource]
+    set drop_re [expr {$vsource - $vpin_re}]
+    set drop_im [expr {-$vpin_im}]
+    set drop_squared [expr {$drop_re * $drop_re + $drop_im * $drop_im}]
+    if {$drop_squared <= 1e-30 * $vsource * $vsource} {
+        Fail "no current flows into the pin (open input)"
+    }
+    set re [expr {$rsource * ($vpin_re * $drop_re + $vpin_im * $drop_im) / $drop_squared}]
+    set im [expr {$rsource * ($vpin_im * $drop_re - $vpin_re * $drop_im) / $drop_squared}]
+    return [list $re $im]
+}
+
+proc measure::s11_db {zre zim {z0 50}} {
+    set zre [Number zre $zre]
+    set zim [Number zim $zim]
+    set z0 [Positive z0 $z0]
+    set numerator [Magnitude [expr {$zre - $z0}] $zim]
+    set denominator [Magnitude [expr {$zre + $z0}] $zim]
+    if {$denominator == 0.0} {
+        Fail "impedance $zre $zim cancels the reference"
+    }
+    if {$numerator == 0.0} {
+        Fail "impedance equals z0 exactly, so S11 has no finite value"
+    }
+    return [expr {20.0 * log10($numerator / $denominator)}]
+}
+
+# The source resistor is simulated noiseless, so the density is only the noise
+# that the circuit adds, referred to the source; the source noise is set at t0.
+proc measure::nf_db {inoise_density rsource {t0 290}} {
+    variable boltzmann
+    set inoise_density [Positive inoise_density $inoise_density]
+    set rsource [Positive rsource $rsource]
+    set t0 [Positive t0 $t0]
+    set factor [expr {1.0 + $inoise_density * $inoise_density / (4.0 * $boltzmann * $t0 * $rsource)}]
+    return [expr {10.0 * log10($factor)}]
+}
+
+# BALANCE
+
+proc measure::phase_diff {p_re p_im n_re n_im} {
+    variable pi
+    set p_re [Number p_re $p_re]
+    set p_im [Number p_im $p_im]
+    set n_re [Number n_re $n_re]
+    set n_im [Number n_im $n_im]
+    if {[Magnitude $p_re $p_im] == 0.0 || [Magnitude $n_re $n_im] == 0.0} {
+        Fail "a zero phasor has no phase"
+    }
+    set difference [expr {(atan2($p_im, $p_re) - atan2($n_im, $n_re)) * 180.0 / $pi}]
+    set difference [expr {fmod($difference, 360.0)}]
+    if {$difference < 0.0} {
+        set difference [expr {$difference + 360.0}]
+    }
+    if {$difference >= 360.0} {
+        set difference 0.0
+    }
+    return $difference
+}
+
+proc measure::imbalance_db {p_re p_im n_re n_im} {
+    set p_re [Number p_re $p_re]
+    set p_im [Number p_im $p_im]
+    set n_re [Number n_re $n_re]
+    set n_im [Number n_im $n_im]
+    set p_magnitude [Magnitude $p_re $p_im]
+    set n_magnitude [Magnitude $n_re $n_im]
+    if {$p_magnitude == 0.0 || $n_magnitude == 0.0} {
+        Fail "a zero phasor has no level"
+    }
+    return [expr {abs(20.0 * log10($p_magnitude / $n_magnitude))}]
+}
+
+# SELECTION
+
+proc measure::worst {values {direction max}} {
+    set values [NumberList values $values]
+    if {$direction ni {max min}} {
+        Fail "direction must be max or min, got \"$direction\""
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {($direction eq "max" && $value > $result) || ($direction eq "min" && $value < $result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# The vertex is taken in linear frequency, so uneven point spacing is allowed.
+proc measure::peak_frequency {freqs mags} {
+    set freqs [NumberList freqs $freqs 3]
+    set mags [NumberList mags $mags 3]
+    if {[llength $freqs] != [llength $mags]} {
+        Fail "freqs and mags differ in length ([llength $freqs] and [llength $mags])"
+    }
+    set previous [lindex $freqs 0]
+    foreach freq [lrange $freqs 1 end] {
+        if {$freq <= $previous} {
+            Fail "freqs must increase"
+        }
+        set previous $freq
+    }
+
+    set peak 0
+    set index 0
+    foreach mag $mags {
+        if {$mag > [lindex $mags $peak]} {
+            set peak $index
+        }
+        incr index
+    }
+    if {$peak == 0 || $peak == [llength $mags] - 1} {
+        Fail "the peak lies on the edge of the sweep at [lindex $freqs $peak]"
+    }
+
+    lassign [lrange $freqs $peak-1 $peak+1] x0 x1 x2
+    lassign [lrange $mags $peak-1 $peak+1] y0 y1 y2
+    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
+    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
+    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
+    if {$a >= 0.0} {
+        return $x1
+    }
+    return [expr {-$b / (2.0 * $a)}]
+}
+
+proc measure::trim_pick {codes centres target} {
+    set codes [NumberList codes $codes]
+    set centres [NumberList centres $centres]
+    set target [Number target $target]
+    if {[llength $codes] != [llength $centres]} {
+        Fail "codes and centres differ in length ([llength $codes] and [llength $centres])"
+    }
+    set best {}
+    foreach code $codes centre $centres {
+        set distance [expr {abs($centre - $target)}]
+        if {$best eq ""} {
+            set best [list $code $distance]
+            continue
+        }
+        lassign $best best_code best_distance
+        set tie [expr {abs($distance - $best_distance) <= 1e-12 * max(abs($target), 1.0)}]
+        if {(!$tie && $distance < $best_distance) || ($tie && $code < $best_code)} {
+            set best [list $code $distance]
+        }
+    }
+    set code [lindex $best 0]
+    if {$code == round($code)} {
+        return [expr {int(round($code))}]
+    }
+    return $code
+}
+
+# WAKE-UP
+
+# Windows are cut by sample index rather than by comparing times, so rounding
+# in the time column never moves a sample across a window edge.
+proc measure::window_gains {times vin vout fin fout period step t_first} {
+    variable min_samples
+    set times [NumberList times $times $min_samples]
+    set vin [NumberList vin $vin $min_samples]
+    set vout [NumberList vout $vout $min_samples]
+    set fin [Positive fin $fin]
+    set fout [Positive fout $fout]
+    set period [Positive period $period]
+    set step [Positive step $step]
+    set t_first [Number t_first $t_first]
+    set count [llength $times]
+    if {[llength $vin] != $count || [llength $vout] != $count} {
+        Fail "times, vin and vout differ in length"
+    }
+    set sample_step [UniformStep $times]
+    set window_samples [expr {int(round($period / $sample_step))}]
+    if {abs($window_samples * $sample_step - $period) > 1e-3 * $sample_step} {
+        Fail "period $period is not a whole number of sample steps ($sample_step)"
+    }
+    set t_origin [lindex $times 0]
+
+    set result {}
+    for {set index 0} {1} {incr index} {
+        set t_start [expr {$t_first + $index * $step}]
+        set first [expr {int(ceil(($t_start - $t_origin) / $sample_step - 1e-6))}]
+        if {$first < 0} {
+            Fail "the first window starts at $t_start, before the record"
+        }
+        set last [expr {$first + $window_samples - 1}]
+        if {$last >= $count} {
+            break
+        }
+        set window_times [lrange $times $first $last]
+        set in_amplitude [lindex [tone $window_times [lrange $vin $first $last] $fin] 0]
+        set out_amplitude [lindex [tone $window_times [lrange $vout $first $last] $fout] 0]
+        lappend result [list [expr {$t_start + $period}] [gain_db $out_amplitude $in_amplitude]]
+    }
+    if {[llength $result] == 0} {
+        Fail "no window of $period fits after $t_first"
+    }
+    return $result
+}
+
+# The settling check covers the last four windows, which is one IF period at
+# quarter-period steps.
+proc measure::wake_time {windows final_db t_en {tolerance 1.0} {settle 0.2}} {
+    set final_db [Number final_db $final_db]
+    set t_en [Number t_en $t_en]
+    set tolerance [Positive tolerance $tolerance]
+    set settle [Positive settle $settle]
+    if {[catch {llength $windows} count] || $count < 4} {
+        Fail "at least 4 windows are needed"
+    }
+    set ends {}
+    set gains {}
+    foreach entry $windows {
+        if {[catch {llength $entry} size] || $size != 2} {
+            Fail "a window must be {t_end gain_db}, got \"$entry\""
+        }
+        lassign $entry t_end gain
+        set t_end [Number t_end $t_end]
+        if {[llength $ends] > 0 && $t_end <= [lindex $ends end]} {
+            Fail "window ends must increase"
+        }
+        lappend ends $t_end
+        lappend gains [Number gain_db $gain]
+    }
+
+    foreach gain [lrange $gains end-3 end] {
+        if {abs($gain - $final_db) > $settle} {
+            Fail "still settling: a last window reads $gain dB against $final_db dB"
+        }
+    }
+
+    set first_settled {}
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $gains $index] - $final_db) > $tolerance} {
+            break
+        }
+        set first_settled $index
+    }
+    if {$first_settled eq ""} {
+        Fail "no window stays within $tolerance dB of $final_db dB"
+    }
+    set wake [expr {[lindex $ends $first_settled] - $t_en}]
+    if {$wake <= 0.0} {
+        Fail "the gain is already settled before enable, so the record shows no wake-up"
+    }
+    return $wake
+}
