@@ -45,6 +45,7 @@ if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
         exit 2
     }
     puts "code forced to $code, no trim search"
+    set seconds 0.0
 } else {
     set control {}
     for {set c 0} {$c < 16} {incr c} {
@@ -53,8 +54,9 @@ if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
             "let balun = mag(v(xdut.outp)-v(xdut.outn))" \
             "wrdata trim_$c.dat balun"
     }
+    lappend control "rusage totalcputime"
     sim::write [file join $dir trim.sp] [deck "conv $mode trim search" 0 [join $control \n]]
-    sim::run $dir trim.sp
+    set seconds [sim::seconds [sim::run $dir trim.sp]]
     set codes {}
     set centres {}
     for {set c 0} {$c < 16} {incr c} {
@@ -79,9 +81,10 @@ set control [list \
     "linearize" \
     "let vif = v(ifp)-v(ifn)" \
     "let idd = -i(vsupply)" \
-    "wrdata chain.dat v(rf) v(rfin) vif idd"]
+    "wrdata chain.dat v(rf) v(rfin) vif idd" \
+    "rusage totalcputime"]
 sim::write [file join $dir chain.sp] [deck "conv $mode chain at code $code" $code [join $control \n]]
-sim::run $dir chain.sp
+set seconds [expr {$seconds + [sim::seconds [sim::run $dir chain.sp]]}]
 set data [measure::read_wrdata [file join $dir chain.dat]]
 
 lassign [sim::tail $data v(rf) $samples] times source
@@ -99,3 +102,4 @@ puts "code = $code"
 puts [format "gain_db = %.3f" [measure::gain_db $if_amplitude [expr {$source_amplitude / 2}]]]
 puts [format "gain_pin_db = %.3f" [measure::gain_db $if_amplitude $pin_amplitude]]
 puts [format "idd_ma = %.4f" [expr {$idd * 1e3}]]
+puts [format "ngspice run time %.1f s" $seconds]

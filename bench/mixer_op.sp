@@ -15,9 +15,18 @@ foreach level 1 0
   reset
   op
   let worst = 1e3
-  foreach device xm_rfp xm_rfn xm_tail xm_sw1 xm_sw2 xm_sw3 xm_sw4
-    let vds = @n.xdut.xmixer.{$device}.nsg13_lv_nmos[vds]
-    let vdsat = @n.xdut.xmixer.{$device}.nsg13_lv_nmos[vdss]
+  foreach device xm_rfp xm_rfn xm_tail xm_sw1 xm_sw2 xm_sw3 xm_sw4 xm_bleed_rf xm_bleed_tail
+    let vds = abs(@n.xdut.xmixer.{$device}.nsg13_lv_nmos[vds])
+    let vdsat = abs(@n.xdut.xmixer.{$device}.nsg13_lv_nmos[vdss])
+    let margin = 1e3 * (vds - vdsat)
+    echo "$mode $device vds $&vds vdsat $&vdsat margin $&margin mV"
+    if margin < worst
+      let worst = margin
+    end
+  end
+  foreach device xm_bleed_ref xm_bleedp xm_bleedn
+    let vds = abs(@n.xdut.xmixer.{$device}.nsg13_lv_pmos[vds])
+    let vdsat = abs(@n.xdut.xmixer.{$device}.nsg13_lv_pmos[vdss])
     let margin = 1e3 * (vds - vdsat)
     echo "$mode $device vds $&vds vdsat $&vdsat margin $&margin mV"
     if margin < worst
@@ -30,5 +39,8 @@ foreach level 1 0
   echo "if_cm_{$mode}_v = $&cm"
   echo "switch_vds_{$mode}_v = $&switch_vds"
 end
+
+* run time for the bench table
+rusage totalcputime
 .endc
 .end

@@ -11,6 +11,10 @@ set wr_singlescale
 set wr_vecnames
 noise v(xdut.outp,xdut.outn) vrf lin 1 1575.42e6 1575.42e6 1
 setplot noise1
-wrdata noise.dat all
+wrdata noise.dat inoise_spectrum onoise_spectrum
+print all > contributions.txt
+
+* run time for the bench table
+rusage totalcputime
 .endc
 .end

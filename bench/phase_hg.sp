@@ -9,5 +9,8 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 1575.42e6 1575.42e6
 wrdata phase.dat v(xdut.outp) v(xdut.outn)
+
+* run time for the bench table
+rusage totalcputime
 .endc
 .end

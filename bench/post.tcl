@@ -12,7 +12,7 @@ proc load {name} {
 
 proc complex {data name} {
     foreach part {real imag} {
-        if {![dict exists $data $part($name)]} { error "no complex column $name" }
+        if {![dict exists $data ${part}($name)]} { error "no complex column $name" }
     }
     return [list [dict get $data real($name)] [dict get $data imag($name)]]
 }
@@ -48,16 +48,26 @@ proc nf {} {
     puts [format "nf_db = %.3f" [measure::nf_db $inoise 50.0]]
 
     # LARGEST CONTRIBUTORS
-    set shares {}
-    dict for {name values} $data {
-        if {[regexp {^onoise_(.*)$} $name -> device] && ![regexp {_(thermal|1overf|[a-z]+f)$} $device]
-            && $device ne "spectrum"} {
-            lappend shares [list $device [expr {100.0 * ([lindex $values 0] / $onoise) ** 2}]]
+    # Device totals are the names that other entries extend with a suffix.
+    set fh [open [file join $::dir contributions.txt]]
+    set values {}
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^\s*onoise_(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
         }
     }
+    close $fh
+    set names [dict keys $values]
+    set shares {}
+    foreach name $names {
+        if {$name ne "spectrum" && [llength [lsearch -all -glob $names "${name}_*"]] > 0} {
+            lappend shares [list $name [expr {100.0 * ([dict get $values $name] / $onoise) ** 2}]]
+        }
+    }
+    if {[llength $shares] < 5} { error "fewer than five noise sources in contributions.txt" }
     set rank 0
     foreach entry [lrange [lsort -real -decreasing -index 1 $shares] 0 4] {
-        puts [format "noise source %d: %s %.1f%% of the output noise" [incr rank] {*}$entry]
+        puts [format "noise source %d: %s %.1f%% of the added output noise" [incr rank] {*}$entry]
     }
 }
 

@@ -9,5 +9,8 @@ set wr_singlescale
 set wr_vecnames
 ac lin 61 1545e6 1605e6
 wrdata s11.dat v(rfin)
+
+* run time for the bench table
+rusage totalcputime
 .endc
 .end

@@ -22,5 +22,8 @@ tran 3.1737568394e-11 2.65e-06 0 1.5868784197e-11
 linearize
 let vif = v(ifp)-v(ifn)
 wrdata wake.dat v(rf) vif v(en)
+
+* run time for the bench table
+rusage totalcputime
 .endc
 .end

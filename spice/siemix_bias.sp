@@ -1,8 +1,8 @@
 .subckt siemix_bias iref vb1 vcas vrf vtail hg hgb pd pdb vdd vss
 
 * REFERENCE INPUT
-* Self-cascode pairs (short top, long bottom) hold the mirror copy in weak inversion,
-* where the plain long device still moved 12% with the drain at ff_cold.
+* Self-cascode pairs (short top, long bottom) are used because a single long device in weak
+* inversion still gains 12% between the diode level and the pgate level at ff_cold.
 xmn_ref_top iref iref ref_mid vss sg13_lv_nmos w=2u l=0.5u
 xmn_ref_bottom ref_mid iref vss vss sg13_lv_nmos w=0.5u l=2u
 xmn_mirror_top_a pgate iref mirror_mid vss sg13_lv_nmos w=2u l=0.5u ; 8 uA intermediate branch
@@ -16,11 +16,16 @@ xmp_diode pgate pgate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 2 uA/um unit densi
 xmp_off pgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; lifts the gate line in power-down
 
 * M1 REPLICA
+* The M2 finger under vcas gives the replica the M1 drain voltage, which a plain diode
+* misses by up to 0.3 V (13% of current at ss_cold).
 xmp_b1_lp vb1 pgate vdd vdd sg13_lv_pmos w=19.9u l=0.5u ng=10   ; 41.7 uA, trimmed for Vsd
 xmp_b1_hg b1_hg pgate vdd vdd sg13_lv_pmos w=29.1u l=0.5u ng=14 ; adds 58.3 uA
 xmp_b1_sw vb1 hgb b1_hg vdd sg13_lv_pmos w=8u l=0.13u ng=2      ; 10 mV drop at 58 uA
 xmn_b1_cas vb1 vcas b1_mid vss sg13_lv_nmos w=5u l=0.13u ng=1  ; one M2 finger
-xmn_b1_rep b1_mid vb1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1    ; one M1 finger
+xmn_b1_rep b1_mid vb1 b1_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one M1 finger
+* The 3 ohm series loss of the 2.4 nH LS model costs M1 7% of its current, so the replica
+* carries 24 times that resistance. Resize it if LS changes.
+xr_b1_degen b1_source vss vss rsil w=2u l=19u b=0 ; 71 ohm
 
 * TAIL REPLICA
 xmp_tail_lp vtail pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1   ; 6.25 uA
@@ -35,12 +40,13 @@ xmp_rf vrf pgate vdd vdd sg13_lv_pmos w=6.25u l=0.5u ng=3 ; 12.5 uA in both mode
 xmn_rf_diode vrf vrf vss vss sg13_lv_nmos w=0.25u l=0.13u
 
 * CASCODE GATE
-* Two stacked diodes put vcas near 0.97 V in high gain, and the source clips it just under vdd
-* at 1.08 V. The M2 finger in the M1 replica copies the M1 Vds for any vcas in that range.
-xmp_cas_lp vcas pgate vdd vdd sg13_lv_pmos w=2.08u l=0.5u ng=1   ; 4.17 uA
-xmp_cas_hg cas_hg pgate vdd vdd sg13_lv_pmos w=2.92u l=0.5u ng=1 ; adds 5.83 uA
-xmp_cas_sw vcas hgb cas_hg vdd sg13_lv_pmos w=1u l=0.13u
-xmn_cas_top vcas vcas cas_mid vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmn_cas_bottom cas_mid cas_mid vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+* Two stacked diodes put vcas near 0.96 V in high gain and 0.88 V in low power. At 1.08 V
+* and cold the source runs out of headroom and vcas settles near 1.05 V, which is still fine
+* because the M1 replica follows any vcas that keeps its M2 finger saturated.
+xmp_cas_lp vcas pgate vdd vdd sg13_lv_pmos w=4.16u l=0.5u ng=2   ; 8.3 uA, slews the 2 pF bypass
+xmp_cas_hg cas_hg pgate vdd vdd sg13_lv_pmos w=5.84u l=0.5u ng=3 ; adds 11.7 uA
+xmp_cas_sw vcas hgb cas_hg vdd sg13_lv_pmos w=2u l=0.13u
+xmn_cas_top vcas vcas cas_mid vss sg13_lv_nmos w=6u l=0.13u ng=2
+xmn_cas_bottom cas_mid cas_mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 .ends siemix_bias

@@ -68,3 +68,11 @@ proc sim::tail {data column n} {
     if {[llength $values] < $n} { error "only [llength $values] samples of $column, need $n" }
     return [list [lrange $times end-[expr {$n - 1}] end] [lrange $values end-[expr {$n - 1}] end]]
 }
+
+# Run time that ngspice reports for a single-threaded run, from its log.
+proc sim::seconds {log} {
+    if {![regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "no run time in the ngspice log"
+    }
+    return $seconds
+}

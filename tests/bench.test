@@ -1,0 +1,120 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set test_dir [file dirname [file normalize [info script]]]
+set root [file dirname $test_dir]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl sim.tcl]
+
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] siemix_tests_[pid]]
+
+proc scratch {} {
+    global scratch_root
+    set dir [file join $scratch_root [incr ::scratch_count]]
+    file mkdir $dir
+    return $dir
+}
+
+proc write_file {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+proc post {dir what} {
+    global root
+    set status [catch {exec tclsh [file join $root bench post.tcl] $what << "" 2>@1} output]
+    return [list $status $output]
+}
+
+# SIM::TAIL
+
+test tail-1 {last samples keep their order and times} -body {
+    set data [dict create time {0 1 2 3 4} v(x) {10 11 12 13 14}]
+    sim::tail $data v(x) 2
+} -result {{3 4} {13 14}}
+
+test tail-2 {too few samples fail} -body {
+    sim::tail [dict create time {0 1} v(x) {5 6}] v(x) 3
+} -returnCodes error -match glob -result {only 2 samples*}
+
+test tail-3 {missing column fails} -body {
+    sim::tail [dict create time {0 1} v(x) {5 6}] v(y) 1
+} -returnCodes error -result {no column v(y)}
+
+# SIM::SECONDS
+
+test seconds-1 {run time is read from the log} -body {
+    sim::seconds "No. of Data Rows : 1\nTotal elapsed time (seconds) = 83.125 \nNote: done"
+} -result 83.125
+
+test seconds-2 {a log without run time fails} -body {
+    sim::seconds "Total analysis time (seconds) = 2.5"
+} -returnCodes error -match glob -result {no run time*}
+
+# SIM::RUN
+
+test run-1 {a clean deck runs and its log comes back} -body {
+    set dir [scratch]
+    write_file [file join $dir ok.sp] "* ok\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\nrusage totalcputime\n.endc\n.end\n"
+    set log [sim::run $dir ok.sp]
+    list [regexp {v\(a\) = 1} $log] [expr {[sim::seconds $log] >= 0}]
+} -result {1 1}
+
+test run-2 {an unknown model voids the run} -body {
+    set dir [scratch]
+    write_file [file join $dir bad.sp] "* bad\nx1 a 0 nokit_resistor\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    sim::run $dir bad.sp
+} -returnCodes error -match glob -result {ngspice*}
+
+# POST SCRIPTS
+
+test post-s11-1 {75 ohm at the pin reads -13.98 dB} -body {
+    set dir [scratch]
+    # a 1 V source behind 50 ohm puts 0.6 V on a 75 ohm pin
+    write_file [file join $dir s11.dat] " frequency v(rfin) v(rfin)\n 1.545e9 0.6 0.0\n 1.575e9 0.6 0.0\n 1.605e9 0.6 0.0\n"
+    set env(SIGNOFF_DIR) $dir
+    lassign [post $dir s11] status output
+    unset env(SIGNOFF_DIR)
+    list $status [regexp {s11_db = (-13\.979)} $output]
+} -result {0 1}
+
+test post-s11-2 {the worst point wins in either order} -body {
+    set result {}
+    foreach rows {{0.6 0.55} {0.55 0.6}} {
+        set dir [scratch]
+        lassign $rows first last
+        write_file [file join $dir s11.dat] " frequency v(rfin) v(rfin)\n 1.545e9 $first 0.0\n 1.605e9 $last 0.0\n"
+        set ::env(SIGNOFF_DIR) $dir
+        lassign [post $dir s11] status output
+        regexp {s11_db = (\S+)} $output -> value
+        lappend result $value
+    }
+    unset ::env(SIGNOFF_DIR)
+    set result
+} -result {-13.979 -13.979}
+
+test post-s11-3 {a missing data file prints no figure and fails} -body {
+    set dir [scratch]
+    set env(SIGNOFF_DIR) $dir
+    lassign [post $dir s11] status output
+    unset env(SIGNOFF_DIR)
+    list $status [regexp {s11_db =} $output]
+} -result {1 0}
+
+test post-phase-1 {outn lagging outp by 178 degrees reads 178} -body {
+    set dir [scratch]
+    set n_re [expr {0.5 * cos(-178.0 * acos(-1) / 180)}]
+    set n_im [expr {0.5 * sin(-178.0 * acos(-1) / 180)}]
+    write_file [file join $dir phase.dat] " frequency v(xdut.outp) v(xdut.outp) v(xdut.outn) v(xdut.outn)\n 1.57542e9 1.0 0.0 $n_re $n_im\n"
+    set env(SIGNOFF_DIR) $dir
+    lassign [post $dir phase] status output
+    unset env(SIGNOFF_DIR)
+    list $status [regexp {phase_deg = 178\.000} $output] [regexp {imbalance_db = 6\.021} $output]
+} -result {0 1 1}
+
+test post-1 {an unknown post fails} -body {
+    lindex [post [pwd] nothing] 0
+} -result 1
+
+file delete -force $scratch_root
