@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by readers who had only the
-specification and the plan. Each finding below came with a failing case that
-was worked by hand against the locked coil model and the kit's model cards. A
-second reading of the plan added R9. The plan was fixed for every finding and
-no limit was eased.
+specification and the plan. Findings R1 to R8 came with failing cases that
+were worked by hand against the locked coil model and the kit's model cards.
+R9 came from a second reading of the plan and was not simulated before the fix.
+The plan was fixed for every finding and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,9 @@ no limit was eased.
      - major
      - Gain is the IF amplitude over half the open-circuit amplitude of the
        50 ohm source, as seen by a system that drives the chip from 50 ohm.
-       The conv benches print the pin-referred figure as well.
+       The conv benches print the pin-referred figure as well. In the first
+       sign-off run the pin-referred low-power gain read 0.5 to 0.9 dB above
+       the source-referred one at the four corners.
      - ``conv_hg`` and ``conv_lp`` (``gain_db`` and ``gain_pin_db``). The
        wake benches take gain ratios against their own final gain, so the
        definition does not move them. The model bench will use the same
