@@ -21,7 +21,7 @@ proc write_file {path text} {
     close $fh
 }
 
-proc post {dir what} {
+proc post {what} {
     global root
     set status [catch {exec tclsh [file join $root bench post.tcl] $what << "" 2>@1} output]
     return [list $status $output]
@@ -74,7 +74,7 @@ test post-s11-1 {75 ohm at the pin reads -13.98 dB} -body {
     # a 1 V source behind 50 ohm puts 0.6 V on a 75 ohm pin
     write_file [file join $dir s11.dat] " frequency v(rfin) v(rfin)\n 1.545e9 0.6 0.0\n 1.575e9 0.6 0.0\n 1.605e9 0.6 0.0\n"
     set env(SIGNOFF_DIR) $dir
-    lassign [post $dir s11] status output
+    lassign [post s11] status output
     unset env(SIGNOFF_DIR)
     list $status [regexp {s11_db = (-13\.979)} $output]
 } -result {0 1}
@@ -86,7 +86,7 @@ test post-s11-2 {the worst point wins in either order} -body {
         lassign $rows first last
         write_file [file join $dir s11.dat] " frequency v(rfin) v(rfin)\n 1.545e9 $first 0.0\n 1.605e9 $last 0.0\n"
         set ::env(SIGNOFF_DIR) $dir
-        lassign [post $dir s11] status output
+        lassign [post s11] status output
         regexp {s11_db = (\S+)} $output -> value
         lappend result $value
     }
@@ -97,7 +97,7 @@ test post-s11-2 {the worst point wins in either order} -body {
 test post-s11-3 {a missing data file prints no figure and fails} -body {
     set dir [scratch]
     set env(SIGNOFF_DIR) $dir
-    lassign [post $dir s11] status output
+    lassign [post s11] status output
     unset env(SIGNOFF_DIR)
     list $status [regexp {s11_db =} $output]
 } -result {1 0}
@@ -108,13 +108,35 @@ test post-phase-1 {outn lagging outp by 178 degrees reads 178} -body {
     set n_im [expr {0.5 * sin(-178.0 * acos(-1) / 180)}]
     write_file [file join $dir phase.dat] " frequency v(xdut.outp) v(xdut.outp) v(xdut.outn) v(xdut.outn)\n 1.57542e9 1.0 0.0 $n_re $n_im\n"
     set env(SIGNOFF_DIR) $dir
-    lassign [post $dir phase] status output
+    lassign [post phase] status output
     unset env(SIGNOFF_DIR)
     list $status [regexp {phase_deg = 178\.000} $output] [regexp {imbalance_db = 6\.021} $output]
 } -result {0 1 1}
 
+test post-nf-1 {added noise equal to the source noise reads 3.01 dB, largest source first} -body {
+    set result {}
+    foreach order {{0.6 0.3} {0.3 0.6}} {
+        set dir [scratch]
+        set inoise [expr {sqrt(4.0 * 1.380649e-23 * 290.0 * 50.0)}]
+        write_file [file join $dir noise.dat] " frequency inoise_spectrum onoise_spectrum\n 1.57542e9 $inoise 1.0\n"
+        lassign $order first second
+        set lines {}
+        foreach {name value} [list m1 $first lg $second tank 0.5 ls 0.2 rb 0.1] {
+            lappend lines "onoise_$name = $value" "onoise_${name}_thermal = $value"
+        }
+        lappend lines "onoise_spectrum = 1.0"
+        write_file [file join $dir contributions.txt] [join $lines \n]
+        set ::env(SIGNOFF_DIR) $dir
+        lassign [post nf] status output
+        regexp {noise source 1: (\S+) (\S+)%} $output -> top share
+        lappend result $status [regexp {nf_db = 3\.010} $output] $top $share
+    }
+    unset ::env(SIGNOFF_DIR)
+    set result
+} -result {0 1 m1 36.0 0 1 lg 36.0}
+
 test post-1 {an unknown post fails} -body {
-    lindex [post [pwd] nothing] 0
+    lindex [post nothing] 0
 } -result 1
 
 file delete -force $scratch_root
