@@ -32,7 +32,7 @@ xmp_tail_lp vtail pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1   ; 6.25 uA
 xmp_tail_hg tail_hg pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1 ; adds 6.25 uA
 xmp_tail_sw vtail hgb tail_hg vdd sg13_lv_pmos w=1u l=0.13u
 xmn_rf_rep vtail vrf rep_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1   ; one RF pair finger
-xmn_tail_rep rep_tail vtail vss vss sg13_lv_nmos w=2u l=0.26u ng=1   ; one tail finger
+xmn_tail_rep rep_tail vtail vss vss sg13_lv_nmos w=4u l=0.26u ng=2   ; two tail fingers
 
 * RF GATE BIAS
 * A narrow diode at 50 uA/um sits about one tail Vdsat above the RF pair Vgs and tracks it over the corners.

@@ -11,7 +11,7 @@ xr_biasn gaten vrf vss rsil w=0.5u l=400u b=0
 * RF PAIR AND TAIL
 xm_rfp drainp gatep tail vss sg13_lv_nmos w=80u l=0.13u ng=32 ; 5 uA/um in high gain, gm/Id near 16
 xm_rfn drainn gaten tail vss sg13_lv_nmos w=80u l=0.13u ng=32
-xm_tail tail vtail vss vss sg13_lv_nmos w=128u l=0.26u ng=64  ; 2 um fingers, copied by the bias replica
+xm_tail tail vtail vss vss sg13_lv_nmos w=256u l=0.26u ng=128 ; 2 um fingers at 3 uA/um for a low Vdsat
 
 * SWITCHING QUAD
 * Sized for the 0.95 V LO common mode. Wide switches keep the quad source high enough
@@ -22,27 +22,24 @@ xm_sw3 ifn lop drainn vss sg13_lv_nmos w=48u l=0.13u ng=12
 xm_sw4 ifp lon drainn vss sg13_lv_nmos w=48u l=0.13u ng=12
 
 * CURRENT BLEED
-* Half of each RF pair current comes from these sources instead of the loads, so the loads
-* can be twice as large for the same drop at ss_hot. The reference stack copies the tail
-* stack, so the bleed follows the tail in both modes and at every corner.
+* Three quarters of each RF pair current come from these PMOS sources instead of the loads,
+* so the load drop is a quarter of the tail current times rsil. That holds the switch Vds
+* when rsil is high while fast switches lift the quad source. The reference stack copies
+* the tail stack, so the bleed follows the tail in both modes and at every corner.
 xm_bleed_rf bleed_mid vrf bleed_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; one RF pair finger
-xm_bleed_tail bleed_tail vtail vss vss sg13_lv_nmos w=2u l=0.26u ng=1  ; one tail finger, 1/64
+xm_bleed_tail bleed_tail vtail vss vss sg13_lv_nmos w=4u l=0.26u ng=2  ; two tail fingers, 1/64 of the tail
 xm_bleed_ref bleed_mid bleed_mid vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16     ; 16 times, a quarter of the tail
-xm_bleedn drainn bleed_mid vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
+xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24     ; 24 times, three eighths of the tail
+xm_bleedn drainn bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24
 
 * LOADS
-xr_loadp vdd ifp vss rsil w=1u l=180u b=0 ; 1.25 kohm, 0.35 V drop at ss_hot
+xr_loadp vdd ifp vss rsil w=1u l=180u b=0 ; 1.25 kohm, 0.2 V drop at ss_hot
 xr_loadn vdd ifn vss rsil w=1u l=180u b=0
 
-* WIRE LOADS
-xw_gatep gatep vss cparasitic c=10f
-xw_gaten gaten vss cparasitic c=10f
-xw_drainp drainp vss cparasitic c=10f
-xw_drainn drainn vss cparasitic c=10f
-xw_lop lop vss cparasitic c=20f
-xw_lon lon vss cparasitic c=20f
-xw_ifp ifp vss cparasitic c=10f
-xw_ifn ifn vss cparasitic c=10f
+* IF POLE
+* The plates put a pole near 106 MHz at tt (70 to 175 MHz over the corners) against the sum
+* product near 3.15 GHz. Top plates on the IF nodes keep the bottom-plate load on vdd.
+xc_ifp ifp vdd cap_cmim w=28.3u l=28.3u ; 1.2 pF
+xc_ifn ifn vdd cap_cmim w=28.3u l=28.3u
 
 .ends siemix_mixer
