@@ -4,25 +4,44 @@ MODE ?= hg
 CODE ?=
 
 CONFIG := signoff/siemix.toml
-BENCHES := conv s11 nf phase wake mixer_op
-CORNERS := tt ss_hot ss_cold ff_cold
+# Every corner and crossing, with the block benches; the rows are those of CONFIG.
+ALL_CORNERS := bench/crossings.toml
+BLOCKS := siemix_balun siemix_bank siemix_mixer
+BENCHES := conv s11 nf phase wake mixer_op mixer_lo ring bank
 MODES := hg lp
 
-# mixer_op covers both modes in one run, and the noise figure is a high-gain row
-ifeq ($(BENCH),mixer_op)
-  NAME := mixer_op
+# CORNERS
+# A process name stands for every locked corner of that process.
+LOCKED := tt ss_hot ss_cold ff_cold
+CROSSINGS := ff_hot_wcs ss_hot_bcs ff_cold_wcs ss_cold_bcs
+corners_tt := tt
+corners_ss := ss_hot ss_cold
+corners_ff := ff_cold
+CORNER_LIST = $(or $(corners_$(CORNER)),$(filter $(CORNER),$(LOCKED) $(CROSSINGS)))
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# Benches that cover both modes in one run, and the high-gain-only noise figure
+ifneq ($(filter $(BENCH),mixer_op mixer_lo ring bank),)
+  NAME := $(BENCH)
 else
   NAME := $(BENCH)_$(MODE)
 endif
 
-.PHONY: sim test check-args
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: sim post tune layout drc lvs pex crossings test check-args
 
 sim: check-args
-	signoff sim $(CONFIG) $(NAME) --corner $(CORNER) --schematic $(if $(CODE),--at code=$(CODE))
+	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) --schematic $(if $(CODE),--at code=$(CODE))
+
+post: check-args layout
+	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) $(if $(CODE),--at code=$(CODE))
 
 check-args:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)', use one of: $(BENCHES)"; exit 2;; esac
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)', use one of: $(CORNERS)"; exit 2;; esac
+	@if [ -z "$(CORNER_LIST)" ]; then echo "unknown corner '$(CORNER)', use tt, ss, ff or one of: $(LOCKED) $(CROSSINGS)"; exit 2; fi
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "unknown mode '$(MODE)', use hg or lp"; exit 2;; esac
 	@if [ "$(BENCH)" = nf ] && [ "$(MODE)" != hg ]; then echo "the nf bench runs in high gain only"; exit 2; fi
 	@if [ -n "$(CODE)" ]; then \
@@ -30,6 +49,28 @@ check-args:
 	  if [ "$(CODE)" -gt 15 ]; then echo "code $(CODE) is outside 0 to 15"; exit 2; fi; \
 	fi
 
-test:
+# LAYOUT
+layout:
+	mkdir -p build/gds build/mag
+	cd build/mag && $(MAGIC) ../../layout/core.tcl
+
+drc: layout
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only drc || exit 1; done
+
+lvs: layout
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only lvs || exit 1; done
+
+pex: layout
+	for block in $(BLOCKS); do signoff extract signoff/$$block.toml --out build/signoff/extract_$$block || exit 1; done
+
+# RECORDS
+crossings: layout
+	tclsh tcl/crossings.tcl schematic
+	tclsh tcl/crossings.tcl extracted
+
+test: layout
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status

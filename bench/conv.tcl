@@ -20,21 +20,9 @@ set dir $env(SIGNOFF_DIR)
 set rf_amplitude 2e-3   ;# open-circuit, so 1 mV reaches a matched pin
 
 proc deck {title code control} {
-    global env root hgmode rf_amplitude
-    return [join [list \
-        "* $title" \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $root spice siemix.sp]" \
-        ".param code=$code hgmode=$hgmode rfamp=$rf_amplitude rfac=1 enstart=1 ten=0" \
-        ".include [file join $root bench fixture.sp]" \
-        ".options reltol=1e-4 method=gear" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        $control \
-        ".endc" \
-        ".end"] \n]
+    global hgmode rf_amplitude
+    return [sim::chip_deck $title \
+        [list code=$code hgmode=$hgmode rfamp=$rf_amplitude rfac=1 enstart=1 ten=0] $control]
 }
 
 # TRIM SEARCH

@@ -4,10 +4,10 @@ vground vss 0 0
 iref 0 iref 4u
 
 * LO, 300 MV PEAK EACH SIDE FROM 50 OHM
-.param vlo=0.95
-vlop lo_p 0 dc {vlo} sin({vlo} 0.3 1571.328e6 0 0 0)
+.param vlo=0.95 loamp=0.3
+vlop lo_p 0 dc {vlo} sin({vlo} {loamp} 1571.328e6 0 0 0)
 rlop lo_p lop 50
-vlon lo_n 0 dc {vlo} sin({vlo} 0.3 1571.328e6 0 0 180)
+vlon lo_n 0 dc {vlo} sin({vlo} {loamp} 1571.328e6 0 0 180)
 rlon lo_n lon 50
 
 * RF SOURCE

@@ -94,11 +94,73 @@ proc wake {} {
     set wake [measure::wake_time $windows $final $t_en]
     puts [format "final gain %.2f dB (against the source EMF)" $final]
     puts [format "t_wake_us = %.4f" [expr {$wake * 1e6}]]
+
+    # POWER-DOWN CURRENT
+    # 96 LO periods (a quarter IF period) from 30 ns, once the floating quad nodes have
+    # charged from the LO and before en rises.
+    set t_start 30e-9
+    set period [expr {1.0 / $sim::f_lo}]
+    if {$t_en < $t_start + 96 * $period} { error "en rises inside the power-down window" }
+    set idd [measure::periodic_mean $times [dict get $data idd] $t_start $period 96]
+    puts [format "idd_pd_ua = %.4f" [expr {$idd * 1e6}]]
+}
+
+proc ring {} {
+    # KICKS
+    # Times follow bench/ring.sp: tank ends together, in antiphase, outp alone, vcas.
+    set kicks {1e-9 6e-9 11e-9 16e-9}
+    set period [expr {1.0 / $sim::f_rf}]
+    set ratios {}
+    set cases 0
+    foreach code {0 15} {
+        foreach level {1 0} {
+            set data [load ring_${code}_${level}.dat]
+            set times [dict get $data time]
+            foreach node {v(xdut.outp) v(xdut.outn) v(xdut.vcas)} {
+                if {![dict exists $data $node]} { error "no column $node in ring_${code}_${level}.dat" }
+                foreach kick $kicks {
+                    lappend ratios [measure::ring_ratio $times [dict get $data $node] $kick 0.4e-9 3.4e-9 1e-9 $period]
+                    incr cases
+                }
+            }
+        }
+    }
+    set worst [measure::worst $ratios max]
+    puts [format "%d kicks and nodes, slowest ring keeps %.3f of its amplitude over 3 ns" $cases $worst]
+    if {$worst < 1.0} {
+        puts [format "slowest decay time constant %.2f ns" [expr {3.0 / log(1.0 / $worst)}]]
+    }
+    puts [format "ring_ratio = %.4f" $worst]
+
+    # INPUT IMPEDANCE
+    set real_parts {}
+    foreach code {0 15} {
+        foreach level {1 0} {
+            set data [load zin_${code}_${level}.dat]
+            lassign [complex $data v(rfin)] real imag
+            foreach f [dict get $data frequency] re $real im $imag {
+                lappend real_parts [lindex [measure::zin $re $im 1.0 50.0] 0]
+            }
+        }
+    }
+    puts [format "zin_re_min_ohm = %.3f" [measure::worst $real_parts min]]
+}
+
+proc bank {} {
+    set centres {}
+    for {set code 0} {$code < 16} {incr code} {
+        set data [load bank_$code.dat]
+        lappend centres [measure::peak_frequency [dict get $data frequency] [dict get $data balun]]
+        puts [format "code %2d centre %.1f MHz" $code [expr {[lindex $centres end] / 1e6}]]
+    }
+    lassign [measure::tuning $centres] range step
+    puts [format "range_mhz = %.3f" [expr {$range / 1e6}]]
+    puts [format "step_max_mhz = %.3f" [expr {$step / 1e6}]]
 }
 
 set what [lindex $argv 0]
-if {$what ni {s11 phase nf wake}} {
-    puts stderr "usage: tclsh bench/post.tcl s11|phase|nf|wake"
+if {$what ni {s11 phase nf wake ring bank}} {
+    puts stderr "usage: tclsh bench/post.tcl s11|phase|nf|wake|ring|bank"
     exit 2
 }
 if {[catch {$what} message]} {

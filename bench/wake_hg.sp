@@ -1,13 +1,13 @@
 * Siemix wake-up from power-down, high gain
 .include bench/cells.sp
-.param code=9 hgmode=1 rfamp=2m rfac=0 enstart=1 ten=50n
+.param code=9 hgmode=1 rfamp=2m rfac=0 enstart=1 ten=100n
 .include bench/fixture.sp
 .options reltol=1e-4 method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rf) v(ifp) v(ifn) v(en)
+save v(rf) v(ifp) v(ifn) v(en) i(vsupply)
 
 * STEADY STATE FROM THE ENABLED OPERATING POINT
 tran 3.1737568394e-11 7.3313782991e-07 0 1.5868784197e-11
@@ -15,13 +15,16 @@ linearize
 let vif = v(ifp)-v(ifn)
 wrdata steady.dat v(rf) vif
 
-* FROM POWER-DOWN, EN RISING AT 50 NS
+* FROM POWER-DOWN, EN RISING AT 100 NS
+* The run ends 1.25 us after en, which still leaves the settling test one IF period of
+* windows after a 1 us wake-up.
 alterparam enstart=0
 reset
-tran 3.1737568394e-11 2.65e-06 0 1.5868784197e-11
+tran 3.1737568394e-11 1.35e-06 0 1.5868784197e-11
 linearize
 let vif = v(ifp)-v(ifn)
-wrdata wake.dat v(rf) vif v(en)
+let idd = -i(vsupply)
+wrdata wake.dat v(rf) vif v(en) idd
 
 * run time for the bench table
 rusage totalcputime

@@ -1,4 +1,4 @@
-.subckt siemix_pwrdn en mode pd pdb hg hgb vb1 vcas vrf vtail vdd vss
+.subckt siemix_pwrdn en mode pd pdb hg hgb vb1 vcas vrf vtail vmix vdd vss
 
 * INPUT BUFFERS
 xmn_en_1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u  ; small pin load
@@ -31,5 +31,8 @@ xmn_clamp_vb1 vb1 pd vss vss sg13_lv_nmos w=2u l=0.13u     ; under 20 mV at 5 uA
 xmn_clamp_vcas vcas pd vss vss sg13_lv_nmos w=2u l=0.13u
 xmn_clamp_vrf vrf pd vss vss sg13_lv_nmos w=2u l=0.13u
 xmn_clamp_vtail vtail pd vss vss sg13_lv_nmos w=2u l=0.13u
+
+* MIXER SUPPLY HEADER
+xmp_header vmix pd vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40 ; 6 mV drop at 0.8 mA and ss_hot
 
 .ends siemix_pwrdn

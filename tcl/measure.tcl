@@ -462,3 +462,136 @@ proc measure::wake_time {windows final_db t_en {tolerance 1.0} {settle 0.2}} {
     }
     return $wake
 }
+
+# OPERATING MARGINS
+
+# Smallest Vds minus Vdsat over every sample of every device, in the unit of the inputs.
+# Each device is a pair of sample lists {vds vdsat}; magnitudes are used, so PMOS
+# devices read the same way.
+proc measure::saturation_margin {devices} {
+    if {[catch {llength $devices} count] || $count == 0} {
+        Fail "no devices to judge"
+    }
+    set worst {}
+    foreach device $devices {
+        if {[catch {llength $device} size] || $size != 2} {
+            Fail "a device must be {vds_samples vdsat_samples}"
+        }
+        lassign $device vds vdsat
+        set vds [NumberList vds $vds]
+        set vdsat [NumberList vdsat $vdsat]
+        if {[llength $vds] != [llength $vdsat]} {
+            Fail "vds and vdsat differ in length ([llength $vds] and [llength $vdsat])"
+        }
+        foreach drain $vds saturation $vdsat {
+            set margin [expr {abs($drain) - abs($saturation)}]
+            if {$worst eq "" || $margin < $worst} {
+                set worst $margin
+            }
+        }
+    }
+    return $worst
+}
+
+proc measure::mean {values} {
+    set values [NumberList values $values]
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Mean over count whole periods from t_start, cut by sample index. The span must be a
+# whole number of sample steps, so that a partial period never biases the mean.
+proc measure::periodic_mean {times values t_start period count} {
+    variable min_samples
+    set times [NumberList times $times $min_samples]
+    set values [NumberList values $values $min_samples]
+    set t_start [Number t_start $t_start]
+    set period [Positive period $period]
+    if {![string is integer -strict $count] || $count < 1} {
+        Fail "count must be a whole number of periods, got \"$count\""
+    }
+    if {[llength $values] != [llength $times]} {
+        Fail "times and values differ in length ([llength $times] and [llength $values])"
+    }
+    set step [UniformStep $times]
+    set span [expr {$count * $period / $step}]
+    if {abs($span - round($span)) > 1e-3} {
+        Fail "$count periods of $period are not a whole number of sample steps ($step)"
+    }
+    set first [expr {int(ceil(($t_start - [lindex $times 0]) / $step - 1e-6))}]
+    if {$first < 0} {
+        Fail "the window starts at $t_start, before the record"
+    }
+    set last [expr {$first + int(round($span)) - 1}]
+    if {$last >= [llength $times]} {
+        Fail "the window of $count periods from $t_start runs past the record"
+    }
+    return [mean [lrange $values $first $last]]
+}
+
+# RING-DOWN
+
+# Amplitude of the ring late after a kick over its amplitude early after it. A moving
+# average over one period is taken off first, so a slow bias recovery does not count while
+# rings at and above 1/period do.
+proc measure::ring_ratio {times values t_kick early late span period} {
+    variable min_samples
+    set times [NumberList times $times $min_samples]
+    set values [NumberList values $values $min_samples]
+    foreach name {t_kick early late span period} {
+        set $name [Number $name [set $name]]
+    }
+    if {$early < 0.0 || $late <= $early || $span <= 0.0 || $period <= 0.0} {
+        Fail "need 0 <= early < late, and a positive span and period"
+    }
+    if {[llength $values] != [llength $times]} {
+        Fail "times and values differ in length ([llength $times] and [llength $values])"
+    }
+    set step [UniformStep $times]
+    set width [expr {max(1, int(round($period / $step)))}]
+    set count [llength $values]
+    set t_origin [lindex $times 0]
+    if {$t_kick + $late + $span + $period > [lindex $times end]} {
+        Fail "the record ends before the late window after $t_kick"
+    }
+
+    set sums [list 0.0]
+    foreach value $values {
+        lappend sums [expr {[lindex $sums end] + $value}]
+    }
+    set amplitudes {}
+    foreach offset [list $early $late] {
+        set first [expr {int(ceil(($t_kick + $offset - $t_origin) / $step - 1e-6))}]
+        set last [expr {int(floor(($t_kick + $offset + $span - $t_origin) / $step + 1e-6))}]
+        set peak 0.0
+        for {set index $first} {$index <= $last} {incr index} {
+            set low [expr {max(0, $index - $width / 2)}]
+            set high [expr {min($count, $low + $width)}]
+            set average [expr {([lindex $sums $high] - [lindex $sums $low]) / ($high - $low)}]
+            set peak [expr {max($peak, abs([lindex $values $index] - $average))}]
+        }
+        lappend amplitudes $peak
+    }
+    lassign $amplitudes first_amplitude last_amplitude
+    if {$first_amplitude == 0.0} {
+        Fail "no ring after the kick at $t_kick"
+    }
+    return [expr {$last_amplitude / $first_amplitude}]
+}
+
+# Range and largest step of the centre frequencies of codes 0 upwards. Each code adds
+# capacitance, so the centres must fall with the code.
+proc measure::tuning {centres} {
+    set centres [NumberList centres $centres 2]
+    set step 0.0
+    set previous [lindex $centres 0]
+    set index 0
+    foreach centre [lrange $centres 1 end] {
+        incr index
+        if {$centre >= $previous} {
+            Fail "code $index does not lower the centre ($centre against $previous)"
+        }
+        set step [expr {max($step, $previous - $centre)}]
+        set previous $centre
+    }
+    return [list [expr {[lindex $centres 0] - [lindex $centres end]}] $step]
+}

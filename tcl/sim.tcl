@@ -13,6 +13,8 @@ namespace eval sim {
     variable per_rf 20                                  ;# samples per RF period
     variable step [expr {1.0 / 1575.42e6 / 20}]
     variable max_step [expr {1.0 / 1575.42e6 / 40}]     ;# 15.9 ps, under the 16 ps rule
+
+    variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
 }
 
 # The kit's OSDI models and one thread, as signoff sets them for its own decks.
@@ -75,4 +77,139 @@ proc sim::seconds {log} {
         error "no run time in the ngspice log"
     }
     return $seconds
+}
+
+# Instances of one model inside one subcircuit of a netlist, each as {name terminals}.
+# Extracted netlists renumber devices, so benches that read device quantities find them
+# by their nets.
+proc sim::netlist_devices {path subckt model} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read netlist $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+
+    # JOIN CONTINUATIONS
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set subckt [string tolower $subckt]
+    set model [string tolower $model]
+    set inside 0
+    set found 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} { continue }
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            if {$inside} { set found 1 }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "x"} { continue }
+        set terminals {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} { break }
+            lappend terminals $word
+        }
+        if {[lindex $terminals end] eq $model} {
+            lappend result [list $first [lrange $terminals 0 end-1]]
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $subckt in $path"
+    }
+    return $result
+}
+
+# Names of the devices whose first terminals are the given nets (* matches any).
+proc sim::find_devices {path subckt model nets} {
+    set result {}
+    foreach device [netlist_devices $path $subckt $model] {
+        lassign $device name terminals
+        if {[llength $terminals] < [llength $nets]} { continue }
+        set match 1
+        foreach net $nets terminal [lrange $terminals 0 [llength $nets]-1] {
+            if {$net ne "*" && [string tolower $net] ne $terminal} {
+                set match 0
+                break
+            }
+        }
+        if {$match} { lappend result $name }
+    }
+    return $result
+}
+
+# A deck of the whole chip in its bench fixture, for command benches run by signoff.
+# params is a list of name=value pairs; they follow the fixture, so they also replace
+# its defaults (vlo).
+proc sim::chip_deck {title params control} {
+    variable root
+    variable blocks
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: run this bench through signoff"
+        }
+    }
+
+    # A block configuration supplies only its own cell, so the other blocks come from
+    # their schematics as the bench fixture around it.
+    set fh [open $::env(SIGNOFF_NETLIST)]
+    set netlist [string tolower [read $fh]]
+    close $fh
+    set includes [list ".include $::env(SIGNOFF_NETLIST)"]
+    foreach block $blocks {
+        if {![regexp -line "^\\s*\\.subckt\\s+$block\\s" $netlist]} {
+            lappend includes ".include [file join $root spice $block.sp]"
+        }
+    }
+
+    return [join [list \
+        "* $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        {*}$includes \
+        ".include [file join $root spice siemix.sp]" \
+        ".include [file join $root bench fixture.sp]" \
+        ".param [join $params]" \
+        ".options reltol=1e-4 method=gear" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        $control \
+        ".endc" \
+        ".end"] \n]
+}
+
+# The RF pair and tail of the mixer, found by their nets in the netlist that signoff supplies.
+proc sim::mixer_devices {} {
+    set netlist $::env(SIGNOFF_NETLIST)
+    set groups [dict create \
+        rf_pair [concat \
+            [find_devices $netlist siemix_mixer sg13_lv_nmos {drainp gatep tail}] \
+            [find_devices $netlist siemix_mixer sg13_lv_nmos {drainn gaten tail}]] \
+        tail [find_devices $netlist siemix_mixer sg13_lv_nmos {tail vtail vss}]]
+    dict for {group names} $groups {
+        if {[llength $names] == 0} {
+            error "no $group device of siemix_mixer found in $netlist"
+        }
+    }
+    return $groups
+}
+
+# Probe of one quantity of a kit MOS instance inside the mixer.
+proc sim::mixer_probe {name model quantity} {
+    return "@n.xdut.xmixer.$name.n$model\[$quantity\]"
 }

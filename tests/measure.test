@@ -497,4 +497,107 @@ test wake_time-8 {settled before enable fails} -body {
     measure::wake_time {{1e-6 14.0} {1.1e-6 14.0} {1.2e-6 14.0} {1.3e-6 14.0}} 14.0 2e-6
 } -returnCodes error -match glob -result {*no wake-up*}
 
+# SATURATION_MARGIN
+
+test saturation_margin-1 {smallest margin over devices and samples, in either order} -body {
+    set a {{0.30 0.25 0.40} {0.10 0.10 0.10}}
+    set b {{0.50 0.50} {0.12 0.45}}
+    list [near 0.05 [measure::saturation_margin [list $a $b]] 1e-12] [near 0.05 [measure::saturation_margin [list $b $a]] 1e-12]
+} -result {1 1}
+
+test saturation_margin-2 {PMOS magnitudes read like NMOS ones} -body {
+    near 0.2 [measure::saturation_margin {{{-0.40 -0.30} {-0.10 -0.10}}}] 1e-12
+} -result 1
+
+test saturation_margin-3 {a device in triode reads negative} -body {
+    near -0.07 [measure::saturation_margin {{{0.05} {0.12}}}] 1e-12
+} -result 1
+
+test saturation_margin-4 {unequal lengths fail} -body {
+    measure::saturation_margin {{{0.3 0.2} {0.1}}}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test saturation_margin-5 {no devices fail} -body {
+    measure::saturation_margin {}
+} -returnCodes error -result {no devices to judge}
+
+test saturation_margin-6 {garbled sample fails} -body {
+    measure::saturation_margin {{{0.3 x} {0.1 0.1}}}
+} -returnCodes error -match glob -result {*not a number*}
+
+# PERIODIC_MEAN
+
+test periodic_mean-1 {whole periods of a sine on an offset give the offset} -body {
+    lassign [sampled 400 [expr {1.0 / 40}] 0.0 {expr {2e-6 + 1e-3 * sin(2 * acos(-1) * $t) + ($t >= 8.0 ? 1.0 : 0.0)}}] times values
+    near 2e-6 [measure::periodic_mean $times $values 1.0 1.0 6] 1e-12
+} -result 1
+
+test periodic_mean-2 {a window that reaches a step reads it} -body {
+    lassign [sampled 400 [expr {1.0 / 40}] 0.0 {expr {$t >= 4.0 ? 1.0 : 0.0}}] times values
+    measure::periodic_mean $times $values 2.0 1.0 4
+} -result 0.5
+
+test periodic_mean-3 {periods that are no whole number of samples fail} -body {
+    lassign [sampled 400 [expr {1.0 / 40}] 0.0 {expr {1.0}}] times values
+    measure::periodic_mean $times $values 0.0 1.01 3
+} -returnCodes error -match glob -result {*not a whole number of sample steps*}
+
+test periodic_mean-4 {a window past the record fails} -body {
+    lassign [sampled 400 [expr {1.0 / 40}] 0.0 {expr {1.0}}] times values
+    measure::periodic_mean $times $values 8.0 1.0 3
+} -returnCodes error -match glob -result {*runs past the record*}
+
+test periodic_mean-5 {a count that is no whole number fails} -body {
+    lassign [sampled 400 [expr {1.0 / 40}] 0.0 {expr {1.0}}] times values
+    measure::periodic_mean $times $values 0.0 1.0 2.5
+} -returnCodes error -match glob -result {count must be*}
+
+# RING_RATIO
+
+proc ring {tau drift} {
+    # a 1 GHz ring from a kick at 1 ns, on a slow drift
+    sampled 8000 1e-12 0.0 [format {expr {
+        ($t < 1e-9 ? 0.0 : 1e-3 * exp(-($t - 1e-9) / %s) * sin(2 * acos(-1) * 1e9 * ($t - 1e-9)))
+        + %s * $t / 8e-9}} $tau $drift]
+}
+
+test ring_ratio-1 {a ring with a 2 ns time constant keeps exp(-1.5) over 3 ns} -body {
+    lassign [ring 2e-9 0.0] times values
+    near [expr {exp(-1.5)}] [measure::ring_ratio $times $values 1e-9 0.6e-9 3.6e-9 1e-9 1e-9] 0.02
+} -result 1
+
+test ring_ratio-2 {a slow drift under the ring is taken off} -body {
+    lassign [ring 2e-9 0.05] times values
+    near [expr {exp(-1.5)}] [measure::ring_ratio $times $values 1e-9 0.6e-9 3.6e-9 1e-9 1e-9] 0.01
+} -result 1
+
+test ring_ratio-3 {a growing ring reads above one} -body {
+    lassign [ring -4e-9 0.0] times values
+    expr {[measure::ring_ratio $times $values 1e-9 0.6e-9 3.6e-9 1e-9 1e-9] > 1.9}
+} -result 1
+
+test ring_ratio-4 {a late window past the record fails} -body {
+    lassign [ring 2e-9 0.0] times values
+    measure::ring_ratio $times $values 5e-9 0.6e-9 3.6e-9 1e-9 1e-9
+} -returnCodes error -match glob -result {*record ends*}
+
+test ring_ratio-5 {no ring at all fails} -body {
+    lassign [sampled 8000 1e-12 0.0 {expr {0.5}}] times values
+    measure::ring_ratio $times $values 1e-9 0.3e-9 3.3e-9 1e-9 1e-9
+} -returnCodes error -match glob -result {no ring*}
+
+# TUNING
+
+test tuning-1 {range and largest step, wherever the step lies} -body {
+    list [measure::tuning {1700e6 1680e6 1665e6 1652e6}] [measure::tuning {1700e6 1687e6 1672e6 1652e6}]
+} -result {{48000000.0 20000000.0} {48000000.0 20000000.0}}
+
+test tuning-2 {a code that raises the centre fails} -body {
+    measure::tuning {1700e6 1690e6 1695e6}
+} -returnCodes error -match glob -result {code 2 does not lower*}
+
+test tuning-3 {one centre alone fails} -body {
+    measure::tuning {1700e6}
+} -returnCodes error -match glob -result {*at least 2*}
+
 cleanupTests
