@@ -5,7 +5,9 @@ The plan was reviewed before any design work by readers who had only the
 specification and the plan. Findings R1 to R8 came with failing cases that
 were worked by hand against the locked coil model and the kit's model cards.
 R9 came from a second reading of the plan and was not simulated before the fix.
-The plan was fixed for every finding and no limit was eased.
+The plan was fixed for every finding and no limit was eased. Findings R10 to
+R16 came from a review of the first transistor cut, which was run at its four
+corners and at four crossings before the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +110,76 @@ The plan was fixed for every finding and no limit was eased.
        wake benches take gain ratios against their own final gain, so the
        definition does not move them. The model bench will use the same
        definition.
+   * - R10
+     - At ff, 1.08 V, 85 C with wcs passives the first cut's mixer kept
+       15.7 mV beyond Vdsat and 0.18 V across the switches in high gain, and
+       conv_hg fell to 26.9 dB. The load drop follows rsil up while the quad
+       source follows the LO common mode minus a fast Vgs. A figure at balance
+       under-reads it, because the quad source rises near the LO peaks.
+     - major
+     - The PMOS bleed carries three quarters of each RF pair current, so the
+       loads drop 0.2 V at ss_hot, and the tail is twice as wide for a lower
+       Vdsat. Neither follows rsil. The LO common mode stays 0.95 V.
+     - ``mixer_lo`` in the mixer's configuration: smallest Vds minus Vdsat of
+       the RF pair and tail over one IF period of LO drive and the mixer's
+       conversion gain, at tt, ss_hot, ff_cold and this crossing. The LO
+       common-mode window at every corner and crossing, and conv_hg at the
+       crossing, are in the crossings record.
+   * - R11
+     - The IF difference carried about 12 mV peak to peak near 3.15 GHz on a
+       64 mV peak-to-peak IF, because only the 100 fF load filtered it.
+     - minor
+     - A 1.2 pF cmim across each load puts the IF pole near 106 MHz at tt,
+       70 to 175 MHz over the corners.
+     - ``conv_hg`` at tt moved from 30.2 to 29.7 dB with this and the R10 change
+       together (schematic). The IF waveform plot waits for the datasheet.
+   * - R12
+     - The schematic tuned from code 5 (wcs cmim) to code 14 (bcs cmim).
+       Extraction adds tank capacitance and moves every code down, so the wcs
+       corners could run out of code 0.
+     - major
+     - The fixed bank capacitance is re-centred on the extracted core so
+       that every corner and crossing keeps a code of room at each end.
+     - Own rows ``trim_room_hg`` and ``trim_room_lp`` hold the tuned code
+       between 1 and 14 at every corner; the crossings record on the
+       extracted core.
+   * - R13
+     - No bench printed the supply current with en low, so a leaking clamp or
+       a mirror left on would pass every row.
+     - minor
+     - The wake benches print the supply current with en low, averaged over
+       96 LO periods from 30 ns, before en rises at 100 ns. The first reading,
+       46.9 uA, was the next stage's 50 kohm loads pulling current through
+       the mixer loads, so the mixer now runs behind a PMOS header that pd
+       turns off.
+     - Own rows ``idd_pd_hg`` and ``idd_pd_lp``, at most 1 uA at every corner.
+   * - R14
+     - Nothing checked the balun for oscillation. A loop at the tank's common
+       mode, the mixer RF pair as a source follower or M2 on a lightly
+       decoupled vcas reaches rfin only through the cascode's isolation, so the
+       input impedance is a poor window.
+     - minor (a missing check)
+     - A ring-down transient with 2 ps steps at codes 0 and 15 in both modes,
+       with charge kicks into both tank ends together, in antiphase, outp
+       alone and vcas, and the input impedance swept to 300 GHz.
+     - Own rows ``ring_decay`` (every ring keeps at most half its amplitude
+       over 3 ns) and ``input_real_part`` (positive) in the balun's
+       configuration at tt, ss_hot and ff_cold.
+   * - R15
+     - Halving the mixer loads costs about 6 dB, and the low-power chain gain
+       at its worst corner was 21.7 dB, so the fault would pass the 12 dB row.
+     - major
+     - The load fault is a dropped zero in the load length, in the schematic
+       and in ``layout/core.tcl``, caught by the model's low-power gain row.
+     - Waits for the model; listed in ``signoff/pending``.
+   * - R16
+     - The wake benches took 370 to 411 s a corner, and the model bench and
+       its fault add whole-chain runs at every corner. A crossing added to
+       ``signoff/siemix.toml`` would rerun every locked row.
+     - major
+     - Crossings live in the block configurations and in
+       ``bench/crossings.toml``, run by ``make crossings`` outside CI. The wake
+       transients stop 1.25 us after en, which leaves the settling test one IF
+       period after a wake-up of up to 1 us.
+     - The README's bench time table from the sign-off logs on the extracted
+       core.

@@ -6,7 +6,14 @@ xcb1 rfin lgin cap_cmim w=29u l=29u          ; 5 pF in all, small series reactan
 xcb2 rfin lgin cap_cmim w=29u l=29u
 xcb3 rfin lgin cap_cmim w=29u l=29u
 xcb4 rfin lgin cap_cmim w=29u l=29u
-xrbias vb1 lgin vss rsil w=0.5u l=360u b=0   ; 5 kohm, low noise at the 50 ohm node
+* RBIAS is six pieces in series. Each piece is shortened so that the ten extra contact
+* heads leave the total at the value of one 360 um resistor.
+xrbias1 vb1 rbias1 vss rsil w=0.5u l=58.905u b=0     ; 5 kohm in all, low noise at the 50 ohm node
+xrbias2 rbias1 rbias2 vss rsil w=0.5u l=58.905u b=0
+xrbias3 rbias2 rbias3 vss rsil w=0.5u l=58.905u b=0
+xrbias4 rbias3 rbias4 vss rsil w=0.5u l=58.905u b=0
+xrbias5 rbias4 rbias5 vss rsil w=0.5u l=58.905u b=0
+xrbias6 rbias5 lgin vss rsil w=0.5u l=58.905u b=0
 xcex gate src cap_cmim w=27u l=27u           ; 1.1 pF, input resonance with LG and LS
 
 * GAIN STAGE

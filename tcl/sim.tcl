@@ -46,14 +46,40 @@ proc sim::run {dir deck} {
     if {$status} {
         error "ngspice failed on $deck: $message (see $log)"
     }
-    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)aborted} {(?i)singular matrix}} {
-        foreach line [split $text \n] {
-            if {[regexp $pattern $line]} {
-                error "ngspice reported a problem in $deck: [string trim $line] (see $log)"
-            }
-        }
+    set problem [check_log $text]
+    if {$problem ne ""} {
+        error "ngspice reported a problem in $deck: $problem (see $log)"
     }
     return $text
+}
+
+# The first line of a log that voids its run, or nothing. A singular matrix during an
+# operating point is the Newton step that gmin stepping then takes over, so it stands only
+# where that stepping completes within the next few lines.
+proc sim::check_log {text} {
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)aborted} {(?i)stepping failed}} {
+            if {[regexp $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+        if {[regexp {(?i)singular matrix} $line]} {
+            set recovered 0
+            foreach next [lrange $lines $index+1 $index+5] {
+                if {[regexp {(?i)gmin stepping completed} $next]} {
+                    set recovered 1
+                    break
+                }
+            }
+            if {!$recovered} {
+                return [string trim $line]
+            }
+        }
+        incr index
+    }
+    return ""
 }
 
 proc sim::write {path text} {

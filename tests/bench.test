@@ -67,6 +67,28 @@ test run-2 {an unknown model voids the run} -body {
     sim::run $dir bad.sp
 } -returnCodes error -match glob -result {ngspice*}
 
+# SIM::CHECK_LOG
+
+test check_log-1 {a singular matrix that gmin stepping clears leaves the run standing} -body {
+    sim::check_log "Warning: singular matrix:  check node x.n1\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nv(a) = 1"
+} -result {}
+
+test check_log-2 {a singular matrix without a completed stepping voids the run} -body {
+    sim::check_log "Warning: singular matrix:  check node x.n1\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed"
+} -result {Warning: singular matrix:  check node x.n1}
+
+test check_log-3 {a singular matrix in a transient voids the run} -body {
+    sim::check_log "Note: Dynamic gmin stepping completed\ntime = 1e-9\nWarning: singular matrix:  check node x.n1\nstep 5\nstep 6\nstep 7\nstep 8\nstep 9"
+} -result {Warning: singular matrix:  check node x.n1}
+
+test check_log-4 {timestep too small voids the run} -body {
+    sim::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
+} -match glob -result {*Timestep too small*}
+
+test check_log-5 {a clean log passes} -body {
+    sim::check_log "Circuit: * ok\nNote: Simulation executed from .control section"
+} -result {}
+
 # POST SCRIPTS
 
 test post-s11-1 {75 ohm at the pin reads -13.98 dB} -body {
