@@ -113,15 +113,13 @@ proc ring {} {
     set ratios {}
     set cases 0
     foreach code {0 15} {
-        foreach level {1 0} {
-            set data [load ring_${code}_${level}.dat]
-            set times [dict get $data time]
-            foreach node {v(xdut.outp) v(xdut.outn) v(xdut.vcas)} {
-                if {![dict exists $data $node]} { error "no column $node in ring_${code}_${level}.dat" }
-                foreach kick $kicks {
-                    lappend ratios [measure::ring_ratio $times [dict get $data $node] $kick 0.4e-9 3.4e-9 1e-9 $period]
-                    incr cases
-                }
+        set data [load ring_$code.dat]
+        set times [dict get $data time]
+        foreach node {v(xdut.outp) v(xdut.outn) v(xdut.vcas)} {
+            if {![dict exists $data $node]} { error "no column $node in ring_$code.dat" }
+            foreach kick $kicks {
+                lappend ratios [measure::ring_ratio $times [dict get $data $node] $kick 0.4e-9 3.4e-9 1e-9 $period]
+                incr cases
             }
         }
     }

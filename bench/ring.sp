@@ -10,12 +10,12 @@
 * CHARGE KICKS
 * About 8 fC each: both tank ends together at 1 ns, in antiphase at 6 ns, outp alone at
 * 11 ns and the cascode gate at 16 ns, each followed by 5 ns of ring-down.
-ikick_cmp 0 xdut.outp pulse(0 0.5m 1n 5p 5p 10p)
-ikick_cmn 0 xdut.outn pulse(0 0.5m 1n 5p 5p 10p)
-ikick_dmp 0 xdut.outp pulse(0 0.5m 6n 5p 5p 10p)
-ikick_dmn 0 xdut.outn pulse(0 -0.5m 6n 5p 5p 10p)
-ikick_p 0 xdut.outp pulse(0 0.5m 11n 5p 5p 10p)
-ikick_cas 0 xdut.vcas pulse(0 0.5m 16n 5p 5p 10p)
+ikick_cmp 0 xdut.outp pulse(0 0.5m 1n 5p 5p 10p 1)
+ikick_cmn 0 xdut.outn pulse(0 0.5m 1n 5p 5p 10p 1)
+ikick_dmp 0 xdut.outp pulse(0 0.5m 6n 5p 5p 10p 1)
+ikick_dmn 0 xdut.outn pulse(0 -0.5m 6n 5p 5p 10p 1)
+ikick_p 0 xdut.outp pulse(0 0.5m 11n 5p 5p 10p 1)
+ikick_cas 0 xdut.vcas pulse(0 0.5m 16n 5p 5p 10p 1)
 
 .control
 set wr_singlescale
@@ -28,14 +28,16 @@ foreach code 0 15
     reset
 
     * INPUT IMPEDANCE PAST FT
-    ac dec 40 1e8 3e11
+    ac dec 40 1e8 2e11
     wrdata zin_{$code}_{$level}.dat v(rfin)
-
-    * RING-DOWN, 2 PS STEPS
-    tran 1e-12 22e-9 0 2e-12
-    linearize
-    wrdata ring_{$code}_{$level}.dat v(xdut.outp) v(xdut.outn) v(xdut.vcas)
   end
+
+  * RING-DOWN IN HIGH GAIN, WHERE GM IS HIGHEST, 2 PS STEPS
+  alterparam hgmode=1
+  reset
+  tran 1e-12 21.6e-9 0 2e-12
+  linearize
+  wrdata ring_{$code}.dat v(xdut.outp) v(xdut.outn) v(xdut.vcas)
 end
 
 * run time for the bench table
