@@ -13,7 +13,7 @@ set config bench/crossings.toml
 set crossings {ss_cold ff_hot_wcs ss_hot_bcs ff_cold_wcs ss_cold_bcs}
 set every {tt ss_hot ss_cold ff_cold ff_hot_wcs ss_hot_bcs ff_cold_wcs ss_cold_bcs}
 set benches {s11_hg nf_hg phase_hg mixer_op conv_hg conv_lp}
-set levels {0.80 0.85 0.90 0.95 1.00 1.05 1.10}
+set levels {0.55 0.65 0.75 0.85 0.95 1.05 1.15}
 set margin_floor 20.0
 
 # One signoff sim call, its printed lines kept whatever it finds.
@@ -90,7 +90,7 @@ foreach row [rows $bench_lines] {
 # The window is the span of swept levels at which both modes keep the floor, taken only
 # where it is one unbroken run of levels.
 lappend lines "" "## LO common-mode window" ""
-lappend lines "Smallest Vds minus Vdsat of the RF pair and tail under LO drive (mixer_lo, mV, high gain / low power) for each LO common mode, and the window over which both modes keep $margin_floor mV. The sweep steps by 0.05 V, so each edge is known to 0.05 V." ""
+lappend lines "Smallest Vds minus Vdsat of the RF pair and tail under LO drive (mixer_lo, mV, high gain / low power) for each LO common mode, and the window over which both modes keep $margin_floor mV. The sweep steps by 0.1 V, so each edge is known to 0.1 V." ""
 set header "| Corner |"
 set rule "|---|"
 foreach level $levels {
