@@ -36,7 +36,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 sim: check-args
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) --schematic $(if $(CODE),--at code=$(CODE))
 
-post: check-args layout
+post: check-args pex
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) $(if $(CODE),--at code=$(CODE))
 
 check-args:
@@ -60,15 +60,20 @@ drc: layout
 lvs: layout
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only lvs || exit 1; done
 
+# Magic's netlists carry a device a finger; the merged ones under build/pex are simulated.
 pex: layout
-	for block in $(BLOCKS); do signoff extract signoff/$$block.toml --out build/signoff/extract_$$block || exit 1; done
+	mkdir -p build/pex
+	for block in $(BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block -D netlist= --out build/signoff/extract_$$block --to build/extracted || exit 1; \
+	  tclsh tcl/merge_fingers.tcl build/extracted/$$block.spice build/pex/$$block.spice || exit 1; \
+	done
 
 # RECORDS
-crossings: layout
+crossings: pex
 	tclsh tcl/crossings.tcl schematic
 	tclsh tcl/crossings.tcl extracted
 
-test: layout
+test: pex
 	tclsh tests/all.tcl
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -5,8 +5,46 @@
 * The tank sees about 140 fF and 4 kohm per side at 1575 MHz.
 xc_inp gatep outp cap_cmim w=28u l=28u          ; 1.18 pF
 xc_inn gaten outn cap_cmim w=28u l=28u
-xr_biasp gatep vrf vss rsil w=0.5u l=400u b=0   ; 5.6 kohm
-xr_biasn gaten vrf vss rsil w=0.5u l=400u b=0
+xr_biasp1 gatep biasp1 vss rsil w=0.5u l=18.73u b=0 ; 20 pieces in series, 5.6 kohm
+xr_biasp2 biasp1 biasp2 vss rsil w=0.5u l=18.73u b=0
+xr_biasp3 biasp2 biasp3 vss rsil w=0.5u l=18.73u b=0
+xr_biasp4 biasp3 biasp4 vss rsil w=0.5u l=18.73u b=0
+xr_biasp5 biasp4 biasp5 vss rsil w=0.5u l=18.73u b=0
+xr_biasp6 biasp5 biasp6 vss rsil w=0.5u l=18.73u b=0
+xr_biasp7 biasp6 biasp7 vss rsil w=0.5u l=18.73u b=0
+xr_biasp8 biasp7 biasp8 vss rsil w=0.5u l=18.73u b=0
+xr_biasp9 biasp8 biasp9 vss rsil w=0.5u l=18.73u b=0
+xr_biasp10 biasp9 biasp10 vss rsil w=0.5u l=18.73u b=0
+xr_biasp11 biasp10 biasp11 vss rsil w=0.5u l=18.73u b=0
+xr_biasp12 biasp11 biasp12 vss rsil w=0.5u l=18.73u b=0
+xr_biasp13 biasp12 biasp13 vss rsil w=0.5u l=18.73u b=0
+xr_biasp14 biasp13 biasp14 vss rsil w=0.5u l=18.73u b=0
+xr_biasp15 biasp14 biasp15 vss rsil w=0.5u l=18.73u b=0
+xr_biasp16 biasp15 biasp16 vss rsil w=0.5u l=18.73u b=0
+xr_biasp17 biasp16 biasp17 vss rsil w=0.5u l=18.73u b=0
+xr_biasp18 biasp17 biasp18 vss rsil w=0.5u l=18.73u b=0
+xr_biasp19 biasp18 biasp19 vss rsil w=0.5u l=18.73u b=0
+xr_biasp20 biasp19 vrf vss rsil w=0.5u l=18.73u b=0
+xr_biasn1 gaten biasn1 vss rsil w=0.5u l=18.73u b=0
+xr_biasn2 biasn1 biasn2 vss rsil w=0.5u l=18.73u b=0
+xr_biasn3 biasn2 biasn3 vss rsil w=0.5u l=18.73u b=0
+xr_biasn4 biasn3 biasn4 vss rsil w=0.5u l=18.73u b=0
+xr_biasn5 biasn4 biasn5 vss rsil w=0.5u l=18.73u b=0
+xr_biasn6 biasn5 biasn6 vss rsil w=0.5u l=18.73u b=0
+xr_biasn7 biasn6 biasn7 vss rsil w=0.5u l=18.73u b=0
+xr_biasn8 biasn7 biasn8 vss rsil w=0.5u l=18.73u b=0
+xr_biasn9 biasn8 biasn9 vss rsil w=0.5u l=18.73u b=0
+xr_biasn10 biasn9 biasn10 vss rsil w=0.5u l=18.73u b=0
+xr_biasn11 biasn10 biasn11 vss rsil w=0.5u l=18.73u b=0
+xr_biasn12 biasn11 biasn12 vss rsil w=0.5u l=18.73u b=0
+xr_biasn13 biasn12 biasn13 vss rsil w=0.5u l=18.73u b=0
+xr_biasn14 biasn13 biasn14 vss rsil w=0.5u l=18.73u b=0
+xr_biasn15 biasn14 biasn15 vss rsil w=0.5u l=18.73u b=0
+xr_biasn16 biasn15 biasn16 vss rsil w=0.5u l=18.73u b=0
+xr_biasn17 biasn16 biasn17 vss rsil w=0.5u l=18.73u b=0
+xr_biasn18 biasn17 biasn18 vss rsil w=0.5u l=18.73u b=0
+xr_biasn19 biasn18 biasn19 vss rsil w=0.5u l=18.73u b=0
+xr_biasn20 biasn19 vrf vss rsil w=0.5u l=18.73u b=0
 
 * RF PAIR AND TAIL
 xm_rfp drainp gatep tail vss sg13_lv_nmos w=80u l=0.13u ng=32 ; 5 uA/um in high gain, gm/Id near 16
@@ -33,8 +71,20 @@ xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24     ; 24 time
 xm_bleedn drainn bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24
 
 * LOADS
-xr_loadp vdd ifp vss rsil w=1u l=180u b=0 ; 1.25 kohm, 0.2 V drop at ss_hot
-xr_loadn vdd ifn vss rsil w=1u l=180u b=0
+xr_loadp1 vdd loadp1 vss rsil w=1u l=24.59u b=0 ; 7 pieces in series, 1.25 kohm, 0.2 V drop at ss_hot
+xr_loadp2 loadp1 loadp2 vss rsil w=1u l=24.59u b=0
+xr_loadp3 loadp2 loadp3 vss rsil w=1u l=24.59u b=0
+xr_loadp4 loadp3 loadp4 vss rsil w=1u l=24.59u b=0
+xr_loadp5 loadp4 loadp5 vss rsil w=1u l=24.59u b=0
+xr_loadp6 loadp5 loadp6 vss rsil w=1u l=24.59u b=0
+xr_loadp7 loadp6 ifp vss rsil w=1u l=24.59u b=0
+xr_loadn1 vdd loadn1 vss rsil w=1u l=24.59u b=0
+xr_loadn2 loadn1 loadn2 vss rsil w=1u l=24.59u b=0
+xr_loadn3 loadn2 loadn3 vss rsil w=1u l=24.59u b=0
+xr_loadn4 loadn3 loadn4 vss rsil w=1u l=24.59u b=0
+xr_loadn5 loadn4 loadn5 vss rsil w=1u l=24.59u b=0
+xr_loadn6 loadn5 loadn6 vss rsil w=1u l=24.59u b=0
+xr_loadn7 loadn6 ifn vss rsil w=1u l=24.59u b=0
 
 * IF POLE
 * The plates put a pole near 106 MHz at tt (70 to 175 MHz over the corners) against the sum
