@@ -2,7 +2,7 @@
 .include bench/cells.sp
 .param code=9 hgmode=0 rfamp=0 rfac=1 enstart=1 ten=0
 .include bench/fixture.sp
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear noopiter
 
 .control
 set wr_singlescale

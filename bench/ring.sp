@@ -5,7 +5,7 @@
 * The LO rests at its common mode, so its feedthrough does not hide a slow ring. This
 * follows the fixture, whose own value it replaces.
 .param loamp=0
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear noopiter
 
 * CHARGE KICKS
 * About 8 fC each: both tank ends together at 1 ns, in antiphase at 6 ns, outp alone at

@@ -2,7 +2,7 @@
 .include bench/cells.sp
 .param code=9 hgmode=1 rfamp=2m rfac=0 enstart=1 ten=100n
 .include bench/fixture.sp
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear noopiter
 
 .control
 set wr_singlescale

@@ -210,7 +210,7 @@ proc sim::chip_deck {title params control} {
         ".include [file join $root spice siemix.sp]" \
         ".include [file join $root bench fixture.sp]" \
         ".param [join $params]" \
-        ".options reltol=1e-4 method=gear" \
+        ".options reltol=1e-4 method=gear noopiter" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
