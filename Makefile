@@ -60,12 +60,13 @@ drc: layout
 lvs: layout
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only lvs || exit 1; done
 
-# Magic's netlists carry a device a finger; the merged ones under build/pex are simulated.
+# Magic's netlists carry a device a finger and a folded rsil piece by piece; the reduced
+# ones under build/pex are simulated.
 pex: layout
 	mkdir -p build/pex
 	for block in $(BLOCKS); do \
 	  signoff extract signoff/$$block.toml $$block -D netlist= --out build/signoff/extract_$$block --to build/extracted || exit 1; \
-	  tclsh tcl/merge_fingers.tcl build/extracted/$$block.spice build/pex/$$block.spice || exit 1; \
+	  tclsh tcl/reduce.tcl build/extracted/$$block.spice build/pex/$$block.spice || exit 1; \
 	done
 
 # RECORDS
