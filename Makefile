@@ -31,7 +31,7 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim post tune layout drc lvs pex crossings test check-args
+.PHONY: sim post tune layout drc lvs pex pictures crossings test check-args
 
 sim: check-args
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) --schematic $(if $(CODE),--at code=$(CODE))
@@ -68,6 +68,10 @@ pex: layout
 	  signoff extract signoff/$$block.toml $$block -D netlist= --out build/signoff/extract_$$block --to build/extracted || exit 1; \
 	  tclsh tcl/reduce.tcl build/extracted/$$block.spice build/pex/$$block.spice || exit 1; \
 	done
+
+# Pictures of the drawn cells for the documentation, committed with their generator
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py doc $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
 # RECORDS
 crossings: pex

@@ -26,8 +26,8 @@ corners and at four crossings before the core was drawn.
      - blocker
      - The phase fault swaps the pins of the tapped coil instead (tap on
        outn, an end on vdd), which gives about 358 degrees.
-     - The fault entry on phase_hg. Not built yet, listed in
-       ``signoff/pending`` under ``faults``.
+     - The ``tank_pins`` fault entry on ``phase_hg``. A run of the patched
+       copy read 358.8 to 359.2 degrees at the four corners (schematic).
    * - R2
      - Once balun, bank and mixer have layouts, the benches simulate the
        extracted netlists, so a fault that patches only a schematic changes
@@ -35,7 +35,9 @@ corners and at four crossings before the core was drawn.
      - major
      - A fault in a drawn block patches both the schematic and
        ``layout/core.tcl`` and rebuilds with ``make layout pex``.
-     - ``signoff run --only faults`` after the core is drawn. Not built yet.
+     - The ``missing_tie`` fault patches ``layout/core.tcl`` and rebuilds with
+       ``make layout``. The mixer-load fault waits for the model and is
+       listed in ``signoff/pending``.
    * - R3
      - rsil is 35% high at ss_hot, so mixer loads sized at ss_cold leave the
        IF common mode at 0.57 to 0.68 V with the switches in triode. At
