@@ -1,3 +1,45 @@
+namespace eval core {
+    variable generated {}           ;# generated device cells by generator and parameters
+}
+
+# SHARED HELPERS
+
+proc core::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    set corners {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend corners [format %.3fum $value]
+    }
+    box values {*}$corners
+    paint $layer
+}
+
+# Places a generated device with its own origin on (x, y) and returns the instance.
+# Equal settings share one cell, across the blocks too.
+proc core::instance {generator x y settings} {
+    variable generated
+    set parameters [sg13g2::${generator}_defaults]
+    foreach {key value} $settings {
+        dict set parameters $key $value
+    }
+    set parameters [sg13g2::${generator}_check $parameters]
+    set key [list $generator $parameters]
+    if {![dict exists $generated $key]} {
+        dict set generated $key [magic::gencell_makecell sg13g2::$generator {*}$parameters]
+    }
+    return [getcell [dict get $generated $key] child 0 0 \
+        parent [format %.3fum $x] [format %.3fum $y]]
+}
+
+proc core::pin {index name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
 namespace eval siemix_balun {
     variable bx 101.4 ;# lower left of M1, the origin of the block coordinates
     variable by 56.5
@@ -228,37 +270,15 @@ namespace eval siemix_bank {
     variable inverter_x {3.4 5.2}
     variable spine_x 8.7
     variable column_gap 1.2
-    variable generated {}
 }
 
 # HELPERS
 
-proc siemix_bank::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend corners [format %.3fum $value]
-    }
-    box values {*}$corners
-    paint $layer
-}
+interp alias {} siemix_bank::rect {} core::rect
+interp alias {} siemix_bank::pin {} core::pin
 
-# Places a generated device with its own origin on (x, y). Equal settings share one cell.
 proc siemix_bank::device {generator name x y args} {
-    variable generated
-    set parameters [sg13g2::${generator}_defaults]
-    foreach {key value} $args {
-        dict set parameters $key $value
-    }
-    set parameters [sg13g2::${generator}_check $parameters]
-    set key [list $generator $parameters]
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sg13g2::$generator {*}$parameters]
-    }
-    set instance [getcell [dict get $generated $key] child 0 0 \
-        parent [format %.3fum $x] [format %.3fum $y]]
-    select cell $instance
+    select cell [core::instance $generator $x $y $args]
     identify $name
     select clear
 }
@@ -269,14 +289,6 @@ proc siemix_bank::tie {diffusion contact x1 y1 x2 y2} {
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     rect $diffusion [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
     rect $contact $x1 $y1 $x2 $y2
-}
-
-proc siemix_bank::pin {index name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 proc siemix_bank::line_bottom {index} {
@@ -569,22 +581,12 @@ namespace eval siemix_mixer {
     variable if_x 3.5               ;# ifp and ifn risers
     variable lo_x {8.1 7.3}         ;# lop and lon bars at both ends of the quad
     variable lo_y {40.2 42.1}       ;# lop and lon lines to the left edge
-
-    variable generated {}
 }
 
 # HELPERS
 
-proc siemix_mixer::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend corners [format %.3fum $value]
-    }
-    box values {*}$corners
-    paint $layer
-}
+interp alias {} siemix_mixer::rect {} core::rect
+interp alias {} siemix_mixer::pin {} core::pin
 
 # Paints a box and its mirror image about the vertical centre line.
 proc siemix_mixer::pair {layer x1 y1 x2 y2} {
@@ -593,19 +595,7 @@ proc siemix_mixer::pair {layer x1 y1 x2 y2} {
 }
 
 proc siemix_mixer::device {generator x y args} {
-    variable generated
-    set parameters [sg13g2::${generator}_defaults]
-    dict set parameters doports 0
-    foreach {key value} $args {
-        dict set parameters $key $value
-    }
-    set parameters [sg13g2::${generator}_check $parameters]
-    set key [list $generator $parameters]
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sg13g2::$generator {*}$parameters]
-    }
-    getcell [dict get $generated $key] child 0 0 \
-        parent [format %.3fum $x] [format %.3fum $y]
+    core::instance $generator $x $y [list doports 0 {*}$args]
 }
 
 # Single cut of via level 1 to 4 centred on (x, y). The 0.05 um end caps run along x on
@@ -645,14 +635,6 @@ proc siemix_mixer::tie {diffusion contact x1 y1 x2 y2} {
     rect $diffusion $x1 $y1 $x2 $y2
     rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc siemix_mixer::pin {index name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 # Rail of metal1 and metal3 joined by stacked vias, leaving metal2 free for crossings.

@@ -3,6 +3,8 @@ import sys
 
 import klayout.db as db
 
+# Typed in from the kit's layer map apart from layout/rules.py, so that a wrong layer there
+# fails these cases.
 LAYERS = {
     "Activ": (1, 0),
     "pSD": (14, 0),
