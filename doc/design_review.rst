@@ -140,8 +140,11 @@ corners and at four crossings before the core was drawn.
        Extraction adds tank capacitance and moves every code down, so the wcs
        corners could run out of code 0.
      - major
-     - The fixed bank capacitance is re-centred on the extracted core so
-       that every corner and crossing keeps a code of room at each end.
+     - The fixed bank capacitance is checked on the extracted core. Extraction
+       moved every code down by about 3, to codes 2 to 10 over the corners
+       and crossings, which leaves room at both ends, so the fixed plates
+       stay at 15.59 um. The section plates grew by 10% in side, because
+       extraction took 12% of the bank's range.
      - Own rows ``trim_room_hg`` and ``trim_room_lp`` hold the tuned code
        between 1 and 14 at every corner; the crossings record on the
        extracted core.
