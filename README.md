@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils L
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/` at commit 7eb2ee9. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The verdict of `signoff/siemix.toml` was SIGNOFF OPEN, because the model bench does not exist yet, and the mixer's configuration failed its own low-power gain row (see Open items).
+The figures below are from `signoff run` on each configuration in `signoff/` at commit 7eb2ee9. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The verdict of `signoff/siemix.toml` was SIGNOFF OPEN, because the model bench does not exist yet, the balun and bank configurations gave SIGNOFF PASS, and the mixer's configuration failed its own low-power gain row (see Open items). With that row then listed in `signoff/pending`, the clean-clone `.ci/run` that followed read SIGNOFF OPEN for the mixer with the same figures, and took 22 minutes on 8 cores.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|

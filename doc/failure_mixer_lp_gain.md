@@ -22,3 +22,9 @@ stays in `signoff/pending` until the mixer is mended. The fixes in view are a
 mode-dependent bleed (half the RF pair current in low power, which the load
 drop allows because the low-power tail is half the high-gain one) and shorter
 drainp and drainn bars between the quad and the bleed sources.
+
+A schematic run at ff_cold (`signoff sim ... mixer_lo --schematic`, scratch copy
+of the mixer) with the first cut's 16-times bleed in both modes gave 4.23 dB in
+low power against 3.13 dB with the 24-times bleed, and 8.28 dB against 7.73 dB
+in high gain. With the extraction's 1.2 dB loss that is only about 3.0 dB, so a
+mode-dependent bleed must go lower than 16 times in low power.
