@@ -951,6 +951,24 @@ proc siemix_mixer::reference {} {
 
 # RESISTORS AND CAPS
 
+# A folded rsil of pieces side by side from x0 outwards on one side of the centre line,
+# joined end to end in Metal1 at alternate ends. Returns the x of the outer piece.
+proc siemix_mixer::fold {side pieces x0 y pitch length width} {
+    set top [expr {$y + $length / 2.0 + 0.2}]
+    set bottom [expr {$y - $length / 2.0 - 0.2}]
+    set overlap [expr {$width / 2.0 - 0.02}]
+    for {set k 0} {$k < $pieces} {incr k} {
+        set x [expr {$side * ($x0 + $k * $pitch)}]
+        device rsil $x $y w $width l $length bar 0 guard 0 vias 0
+        if {$k == $pieces - 1} {break}
+        set next [expr {$x + $side * $pitch}]
+        if {$k % 2} {set end $top} else {set end $bottom}
+        rect metal1 [expr {$x - $side * $overlap}] [expr {$end - 0.105}] \
+            [expr {$next + $side * $overlap}] [expr {$end + 0.105}]
+    }
+    return $x
+}
+
 proc siemix_mixer::bias_resistors {} {
     variable bias_pieces
     variable bias_length
@@ -959,17 +977,8 @@ proc siemix_mixer::bias_resistors {} {
     variable bias_y
     variable spine_x
     set top [expr {$bias_y + $bias_length / 2.0 + 0.2}]
-    set bottom [expr {$bias_y - $bias_length / 2.0 - 0.2}]
     foreach side {-1 1} {
-        for {set k 0} {$k < $bias_pieces} {incr k} {
-            set x [expr {$side * ($bias_x + $k * $bias_pitch)}]
-            device rsil $x $bias_y w 0.5 l $bias_length bar 0 guard 0 vias 0
-            if {$k == $bias_pieces - 1} {break}
-            set next [expr {$x + $side * $bias_pitch}]
-            if {$k % 2} {set y $top} else {set y $bottom}
-            rect metal1 [expr {$x - $side * 0.23}] [expr {$y - 0.105}] \
-                [expr {$next + $side * 0.23}] [expr {$y + 0.105}]
-        }
+        set x [fold $side $bias_pieces $bias_x $bias_y $bias_pitch $bias_length 0.5]
 
         # outer end to the gate spine
         rect metal1 [expr {$x + $side * 0.23}] [expr {$top - 0.105}] \
@@ -988,15 +997,7 @@ proc siemix_mixer::loads {} {
     set top [expr {$load_y + $load_length / 2.0 + 0.2}]
     set bottom [expr {$load_y - $load_length / 2.0 - 0.2}]
     foreach side {-1 1} {
-        for {set k 0} {$k < $load_pieces} {incr k} {
-            set x [expr {$side * ($load_x + $k * $load_pitch)}]
-            device rsil $x $load_y w 1 l $load_length bar 0 guard 0 vias 0
-            if {$k == $load_pieces - 1} {break}
-            set next [expr {$x + $side * $load_pitch}]
-            if {$k % 2} {set y $top} else {set y $bottom}
-            rect metal1 [expr {$x - $side * 0.48}] [expr {$y - 0.105}] \
-                [expr {$next + $side * 0.48}] [expr {$y + 0.105}]
-        }
+        set x [fold $side $load_pieces $load_x $load_y $load_pitch $load_length 1]
 
         # outer piece takes vdd, inner piece the IF node
         rect metal1 [expr {$x - 0.48}] 52.4 [expr {$x + 0.48}] [expr {$bottom + 0.105}]

@@ -62,6 +62,12 @@ proc measure::UniformStep {times} {
     return $step
 }
 
+# Index of the first sample at or after time t, so rounding in the time column never
+# moves a sample across a window edge.
+proc measure::FirstIndex {t_origin step t} {
+    return [expr {int(ceil(($t - $t_origin) / $step - 1e-6))}]
+}
+
 proc measure::Magnitude {re im} {
     return [expr {hypot($re, $im)}]
 }
@@ -396,7 +402,7 @@ proc measure::window_gains {times vin vout fin fout period step t_first} {
     set result {}
     for {set index 0} {1} {incr index} {
         set t_start [expr {$t_first + $index * $step}]
-        set first [expr {int(ceil(($t_start - $t_origin) / $sample_step - 1e-6))}]
+        set first [FirstIndex $t_origin $sample_step $t_start]
         if {$first < 0} {
             Fail "the first window starts at $t_start, before the record"
         }
@@ -517,7 +523,7 @@ proc measure::periodic_mean {times values t_start period count} {
     if {abs($span - round($span)) > 1e-3} {
         Fail "$count periods of $period are not a whole number of sample steps ($step)"
     }
-    set first [expr {int(ceil(($t_start - [lindex $times 0]) / $step - 1e-6))}]
+    set first [FirstIndex [lindex $times 0] $step $t_start]
     if {$first < 0} {
         Fail "the window starts at $t_start, before the record"
     }
@@ -560,7 +566,7 @@ proc measure::ring_ratio {times values t_kick early late span period} {
     }
     set amplitudes {}
     foreach offset [list $early $late] {
-        set first [expr {int(ceil(($t_kick + $offset - $t_origin) / $step - 1e-6))}]
+        set first [FirstIndex $t_origin $step [expr {$t_kick + $offset}]]
         set last [expr {int(floor(($t_kick + $offset + $span - $t_origin) / $step + 1e-6))}]
         set peak 0.0
         for {set index $first} {$index <= $last} {incr index} {
