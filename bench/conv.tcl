@@ -35,21 +35,12 @@ if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
     puts "code forced to $code, no trim search"
     set seconds 0.0
 } else {
-    set control {}
-    for {set c 0} {$c < 16} {incr c} {
-        lappend control "alterparam code=$c" "reset" \
-            "ac lin 301 1.0e9 2.2e9" \
-            "let balun = mag(v(xdut.outp)-v(xdut.outn))" \
-            "wrdata trim_$c.dat balun"
-    }
-    lappend control "rusage totalcputime"
-    sim::write [file join $dir trim.sp] [deck "conv $mode trim search" 0 [join $control \n]]
-    set seconds [sim::seconds [sim::run $dir trim.sp]]
+    lassign [sim::trim_search $dir "conv $mode trim search" \
+        [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0]] responses seconds
     set codes {}
     set centres {}
-    for {set c 0} {$c < 16} {incr c} {
-        set data [measure::read_wrdata [file join $dir trim_$c.dat]]
-        set fc [measure::peak_frequency [dict get $data frequency] [dict get $data balun]]
+    dict for {c response} $responses {
+        set fc [dict get $response fc]
         lappend codes $c
         lappend centres $fc
         puts [format "trim code %2d centre %.1f MHz" $c [expr {$fc / 1e6}]]

@@ -347,6 +347,49 @@ proc measure::peak_frequency {freqs mags} {
     return [expr {-$b / (2.0 * $a)}]
 }
 
+# Centre, peak and loaded Q of one resonance. The peak is the parabola vertex of the
+# three points around the largest, and the half-power edges are interpolated linearly
+# between the points that straddle them.
+proc measure::resonance {freqs mags} {
+    set fc [peak_frequency $freqs $mags]
+    set peak 0
+    set index 0
+    foreach mag $mags {
+        if {$mag > [lindex $mags $peak]} {
+            set peak $index
+        }
+        incr index
+    }
+    lassign [lrange $freqs $peak-1 $peak+1] x0 x1 x2
+    lassign [lrange $mags $peak-1 $peak+1] y0 y1 y2
+    set top [expr {$y0 * ($fc - $x1) * ($fc - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
+        + $y1 * ($fc - $x0) * ($fc - $x2) / (($x1 - $x0) * ($x1 - $x2)) \
+        + $y2 * ($fc - $x0) * ($fc - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+    set half [expr {$top / sqrt(2.0)}]
+
+    set edges {}
+    foreach direction {-1 1} {
+        set edge ""
+        for {set i $peak} {$i + $direction >= 0 && $i + $direction < [llength $mags]} {incr i $direction} {
+            set j [expr {$i + $direction}]
+            set inner [lindex $mags $i]
+            set outer [lindex $mags $j]
+            if {$outer <= $half} {
+                set fi [lindex $freqs $i]
+                set fo [lindex $freqs $j]
+                set edge [expr {$fi + ($fo - $fi) * ($inner - $half) / ($inner - $outer)}]
+                break
+            }
+        }
+        if {$edge eq ""} {
+            Fail "the response does not fall to half power on the [expr {$direction < 0 ? "low" : "high"}] side within the sweep"
+        }
+        lappend edges $edge
+    }
+    lassign $edges low high
+    return [dict create fc $fc peak $top q [expr {$fc / ($high - $low)}] low $low high $high]
+}
+
 proc measure::trim_pick {codes centres target} {
     set codes [NumberList codes $codes]
     set centres [NumberList centres $centres]
@@ -600,4 +643,75 @@ proc measure::tuning {centres} {
         set previous $centre
     }
     return [list [expr {[lindex $centres 0] - [lindex $centres end]}] $step]
+}
+
+# MODEL FITTING
+
+proc measure::Pairs {xs ys} {
+    set xs [NumberList xs $xs 2]
+    set ys [NumberList ys $ys 2]
+    if {[llength $xs] != [llength $ys]} {
+        Fail "the two lists differ in length ([llength $xs] and [llength $ys])"
+    }
+    return [list $xs $ys]
+}
+
+# Linear interpolation in an increasing abscissa; a point outside it fails.
+proc measure::interpolate {xs ys x} {
+    lassign [Pairs $xs $ys] xs ys
+    set x [Number x $x]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        Fail "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        set x0 [lindex $xs $i-1]
+        if {$x1 <= $x0} {
+            Fail "the abscissa must increase"
+        }
+        if {$x <= $x1} {
+            set y0 [lindex $ys $i-1]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# First time that the values pass the level, in either direction, interpolated.
+proc measure::crossing {times values level} {
+    lassign [Pairs $times $values] times values
+    set level [Number level $level]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set v0 [expr {[lindex $values $i-1] - $level}]
+        set v1 [expr {[lindex $values $i] - $level}]
+        if {$v0 == 0.0} {
+            return [lindex $times $i-1]
+        }
+        if {$v0 * $v1 < 0.0 || $v1 == 0.0} {
+            set t0 [lindex $times $i-1]
+            set t1 [lindex $times $i]
+            return [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+        }
+    }
+    Fail "the values never reach $level"
+}
+
+# Time of the first sample from which the values stay within tolerance of the last one.
+# A record whose settled stretch is shorter than hold ends too early to tell, and fails.
+proc measure::settling_time {times values tolerance {hold 0.3e-6}} {
+    lassign [Pairs $times $values] times values
+    set tolerance [Positive tolerance $tolerance]
+    set final [lindex $values end]
+    set first [expr {[llength $values] - 1}]
+    for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $final) > $tolerance} {
+            break
+        }
+        set first $i
+    }
+    set settled [lindex $times $first]
+    if {[lindex $times end] - $settled < $hold} {
+        Fail "settled only [expr {[lindex $times end] - $settled}] s before the end, $hold s are needed"
+    }
+    return $settled
 }

@@ -53,6 +53,52 @@ proc sim::run {dir deck} {
     return $text
 }
 
+# Runs several decks in dir at once, one ngspice thread each, and returns a dict of deck
+# to log. Every deck is checked as sim::run checks one.
+proc sim::run_parallel {dir decks} {
+    spiceinit $dir
+    set script {}
+    foreach deck $decks {
+        set name [file rootname $deck]
+        file delete -force [file join $dir $name.status]
+        lappend script "(ngspice -b '$deck' > '$name.log' 2>&1; echo \$? > '$name.status') &"
+    }
+    lappend script wait
+    exec -ignorestderr sh -c "cd '$dir' || exit 1\n[join $script \n]"
+
+    set logs [dict create]
+    set problems {}
+    foreach deck $decks {
+        set name [file rootname $deck]
+        set log [file join $dir $name.log]
+        set status_file [file join $dir $name.status]
+        if {![file exists $status_file] || ![file exists $log]} {
+            lappend problems "$deck left no exit status or log"
+            continue
+        }
+        set fh [open $status_file]
+        set status [string trim [read $fh]]
+        close $fh
+        set fh [open $log]
+        set text [read $fh]
+        close $fh
+        if {$status ne "0"} {
+            lappend problems "ngspice failed on $deck with exit status $status (see $log)"
+            continue
+        }
+        set problem [check_log $text]
+        if {$problem ne ""} {
+            lappend problems "ngspice reported a problem in $deck: $problem (see $log)"
+            continue
+        }
+        dict set logs $deck $text
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $logs
+}
+
 # The first line of a log that voids its run, or nothing. A singular matrix during an
 # operating point is the Newton step that gmin stepping then takes over, so it stands only
 # where that stepping completes within the next few lines.
@@ -217,6 +263,28 @@ proc sim::chip_deck {title params control} {
         $control \
         ".endc" \
         ".end"] \n]
+}
+
+# The balun's AC response across the tank ends at every code, from one deck in dir. The
+# source is 1 V open circuit, so the available voltage is 0.5 V and the gain is the
+# response over 0.5. Returns a dict of code to {fc peak q low high}, with the run time.
+proc sim::trim_search {dir title params} {
+    set control {}
+    for {set c 0} {$c < 16} {incr c} {
+        lappend control "alterparam code=$c" "reset" \
+            "ac lin 301 1.0e9 2.2e9" \
+            "let balun = mag(v(xdut.outp)-v(xdut.outn))/0.5" \
+            "wrdata trim_$c.dat balun"
+    }
+    lappend control "rusage totalcputime"
+    write [file join $dir trim.sp] [chip_deck $title [list code=0 {*}$params rfac=1] [join $control \n]]
+    set seconds [seconds [run $dir trim.sp]]
+    set responses [dict create]
+    for {set c 0} {$c < 16} {incr c} {
+        set data [measure::read_wrdata [file join $dir trim_$c.dat]]
+        dict set responses $c [measure::resonance [dict get $data frequency] [dict get $data balun]]
+    }
+    return [list $responses $seconds]
 }
 
 # The RF pair and tail of the mixer, found by their nets in the netlist that signoff supplies.

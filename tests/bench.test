@@ -67,6 +67,26 @@ test run-2 {an unknown model voids the run} -body {
     sim::run $dir bad.sp
 } -returnCodes error -match glob -result {ngspice*}
 
+test run_parallel-1 {every deck of a parallel run returns its own log} -body {
+    set dir [scratch]
+    write_file [file join $dir one.sp] "* one\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    write_file [file join $dir two.sp] "* two\nr1 a 0 1k\nv1 a 0 2\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    set logs [sim::run_parallel $dir {one.sp two.sp}]
+    list [regexp {v\(a\) = 1} [dict get $logs one.sp]] [regexp {v\(a\) = 2} [dict get $logs two.sp]]
+} -result {1 1}
+
+test run_parallel-2 {one broken deck voids the run and is named} -body {
+    set dir [scratch]
+    write_file [file join $dir good.sp] "* good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    write_file [file join $dir broken.sp] "* broken\nx1 a 0 nokit_resistor\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    sim::run_parallel $dir {good.sp broken.sp}
+} -returnCodes error -match regexp -result {broken\.sp}
+
+test run_parallel-3 {a missing deck fails} -body {
+    set dir [scratch]
+    sim::run_parallel $dir {absent.sp}
+} -returnCodes error -match glob -result {*absent.sp*}
+
 # SIM::CHECK_LOG
 
 test check_log-1 {a singular matrix that gmin stepping clears leaves the run standing} -body {

@@ -340,6 +340,47 @@ test imbalance_db-3 {garbled input fails} -body {
     measure::imbalance_db 1 0 one 0
 } -returnCodes error -match glob -result {*not a number*}
 
+# RESONANCE
+
+proc lorentzian {peak fc q first last step} {
+    set freqs {}
+    set mags {}
+    for {set f $first} {$f <= $last + 1.0} {set f [expr {$f + $step}]} {
+        lappend freqs $f
+        lappend mags [expr {$peak / sqrt(1.0 + (2.0 * $q * ($f - $fc) / $fc) ** 2)}]
+    }
+    return [list $freqs $mags]
+}
+
+test resonance-1 {centre, peak and Q of a tank response} -body {
+    lassign [lorentzian 10.0 1.6e9 8.0 1.0e9 2.2e9 4e6] freqs mags
+    set r [measure::resonance $freqs $mags]
+    list [near 1.6e9 [dict get $r fc] 0.2e6] [near 10.0 [dict get $r peak] 0.01] \
+        [near 8.0 [dict get $r q] 0.04]
+} -result {1 1 1}
+
+test resonance-2 {a broader tank reads its own Q} -body {
+    lassign [lorentzian 3.0 1.45e9 4.0 1.0e9 2.2e9 4e6] freqs mags
+    set r [measure::resonance $freqs $mags]
+    list [near 1.45e9 [dict get $r fc] 0.2e6] [near 4.0 [dict get $r q] 0.02] \
+        [near [expr {1.45e9 * (1 - 1 / 8.0)}] [dict get $r low] 1e6] \
+        [near [expr {1.45e9 * (1 + 1 / 8.0)}] [dict get $r high] 1e6]
+} -result {1 1 1 1}
+
+test resonance-3 {no half-power edge below the peak fails} -body {
+    lassign [lorentzian 10.0 1.6e9 8.0 1.55e9 2.2e9 4e6] freqs mags
+    measure::resonance $freqs $mags
+} -returnCodes error -match glob -result {*low side*}
+
+test resonance-4 {no half-power edge above the peak fails} -body {
+    lassign [lorentzian 10.0 1.6e9 8.0 1.0e9 1.65e9 4e6] freqs mags
+    measure::resonance $freqs $mags
+} -returnCodes error -match glob -result {*high side*}
+
+test resonance-5 {a garbled magnitude fails} -body {
+    measure::resonance {1 2 3 4 5} {1 2 x 2 1}
+} -returnCodes error -match glob -result {*not a number*}
+
 # PEAK_FREQUENCY
 
 test peak_frequency-1 {parabola vertex between points} -body {
@@ -599,5 +640,66 @@ test tuning-2 {a code that raises the centre fails} -body {
 test tuning-3 {one centre alone fails} -body {
     measure::tuning {1700e6}
 } -returnCodes error -match glob -result {*at least 2*}
+
+
+# MODEL FITTING
+
+test interpolate-1 {a point between samples lies on the line} -body {
+    near 25.0 [measure::interpolate {1 2 4} {10 20 40} 2.5] 1e-12
+} -result 1
+
+test interpolate-2 {a falling response reads its own slope} -body {
+    near 15.0 [measure::interpolate {1 2 4} {20 10 20} 1.5] 1e-12
+} -result 1
+
+test interpolate-3 {a point beyond the sweep fails} -body {
+    measure::interpolate {1 2 4} {10 20 40} 4.5
+} -returnCodes error -match glob -result {*outside*}
+
+test interpolate-4 {a garbled sample fails} -body {
+    measure::interpolate {1 2 4} {10 x 40} 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test crossing-1 {a rising ramp crosses half way} -body {
+    near 1.5e-9 [measure::crossing {0 1e-9 2e-9 3e-9} {0 0 1.2 1.2} 0.6] 1e-15
+} -result 1
+
+test crossing-2 {a falling edge is found as well} -body {
+    near 2.25e-9 [measure::crossing {0 1e-9 2e-9 3e-9} {1.2 1.2 1.2 0} 0.9] 1e-15
+} -result 1
+
+test crossing-3 {a level never reached fails} -body {
+    measure::crossing {0 1 2} {0 0.1 0.2} 0.6
+} -returnCodes error -match glob -result {*never reach*}
+
+proc settling_record {tau stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * $stop / 1000.0}]
+        lappend times $t
+        lappend values [expr {0.6 * (1.0 - exp(-$t / $tau))}]
+    }
+    return [list $times $values]
+}
+
+test settling_time-1 {an exponential settles to 10 mV at tau times ln 60} -body {
+    lassign [settling_record 100e-9 1.5e-6] times values
+    near [expr {100e-9 * log(0.6 / 0.01)}] [measure::settling_time $times $values 0.01] 2e-9
+} -result 1
+
+test settling_time-2 {a slower line settles later} -body {
+    lassign [settling_record 200e-9 2.5e-6] times values
+    near [expr {200e-9 * log(0.6 / 0.01)}] [measure::settling_time $times $values 0.01] 3e-9
+} -result 1
+
+test settling_time-3 {a record that ends while the line still moves fails} -body {
+    lassign [settling_record 500e-9 1.5e-6] times values
+    measure::settling_time $times $values 0.01
+} -returnCodes error -match glob -result {*before the end*}
+
+test settling_time-4 {a garbled record fails} -body {
+    measure::settling_time {0 1 2} {0 nan 1} 0.01
+} -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests
