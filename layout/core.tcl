@@ -908,9 +908,25 @@ proc siemix_mixer::bleed {} {
     rect metal1 -0.405 [expr {$gate - 0.9}] -0.105 $gate
     stack 1 5 -0.255 [expr {$gate - 0.73}]
 
+    # Low-power reference diode and its switch, right of the bleed. The diode's middle
+    # column and gates are bleed_mid, its outer columns bleed_lp.
+    device sg13_lv_pmos 27.5 [expr {$y - 0.095}] w 2 l 0.5 nf 2 conn_gates 1 topc 0 botc 1 viagate 0
+    rect metal1 27.35 [expr {$gate + 0.1}] 27.65 [expr {$y - 0.9}]
+    device sg13_lv_pmos 31.0 [expr {$y - 0.095}] w 2 l 0.13 nf 1 topc 0 botc 1
+    rect metal1 24.0 [expr {$gate - 0.105}] 28.38 [expr {$gate + 0.105}]
+    foreach x {26.62 28.38 30.745} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y + 0.85}] [expr {$x + 0.13}] [expr {$y + 1.5}]
+    }
+    rect metal1 26.49 [expr {$y + 1.25}] 30.875 [expr {$y + 1.5}]
+    rect metal1 31.125 [expr {$y + 0.85}] 31.385 50.95
+
+    # hg runs on metal2 to the right edge
+    variable half_width
+    rect metal2 30.9 [expr {$gate - 0.145}] $half_width [expr {$gate + 0.115}]
+
     # well and its tie under the vdd rail
-    rect nwell -25.0 47.0 25.0 52.9
-    tie nsd nsc -24.3 51.05 24.3 52.35
+    rect nwell -32.5 47.0 32.5 52.9
+    tie nsd nsc -24.3 51.05 31.8 52.35
 }
 
 # Reference stack of one RF finger over two tail fingers, between the bias resistors
@@ -1128,8 +1144,9 @@ proc siemix_mixer::draw {} {
     pin 6 ifn metal6 8.0 81.3 12.0 $top_y
     pin 7 vrf metal2 1.1 0 1.3 0.5
     pin 8 vtail metal2 -1.3 0 -1.1 0.5
-    pin 9 vdd metal3 -$half_width 50.9 [expr {-$half_width + 1.0}] 52.5
-    pin 10 vss metal1 -10.0 0 -8.0 1.3
+    pin 9 hg metal2 [expr {$half_width - 1.0}] 47.435 $half_width 47.695
+    pin 10 vdd metal3 -$half_width 50.9 [expr {-$half_width + 1.0}] 52.5
+    pin 11 vss metal1 -10.0 0 -8.0 1.3
 }
 
 # BUILD
