@@ -31,13 +31,21 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim post tune layout drc lvs pex pictures crossings test check-args
+.PHONY: sim post tune layout drc lvs pex pictures crossings model datasheet test check-args
 
 sim: check-args
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) --schematic $(if $(CODE),--at code=$(CODE))
 
 post: check-args pex
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) $(if $(CODE),--at code=$(CODE))
+
+# Left out, CORNER stands for every locked corner and crossing, and MODE for both modes.
+tune: pex
+	@corners="$(strip $(if $(filter file,$(origin CORNER)),$(LOCKED) $(CROSSINGS),$(CORNER_LIST)))"; \
+	if [ -z "$$corners" ]; then echo "unknown corner '$(CORNER)', use tt, ss, ff or one of: $(LOCKED) $(CROSSINGS)"; exit 2; fi; \
+	modes="$(if $(filter file,$(origin MODE)),$(MODES),$(MODE))"; \
+	echo "tclsh tcl/tune.tcl \"$$corners\" \"$$modes\""; \
+	tclsh tcl/tune.tcl "$$corners" "$$modes"
 
 check-args:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)', use one of: $(BENCHES)"; exit 2;; esac
@@ -78,9 +86,27 @@ crossings: pex
 	tclsh tcl/crossings.tcl schematic
 	tclsh tcl/crossings.tcl extracted
 
+# MODEL
+# The model bench at tt, then the model's self-checking testbench in Icarus
+MODEL_TESTBENCH = mkdir -p build/model && \
+	iverilog -g2012 -o build/model/siemix_tb.vvp model/siemix.sv tests/model/siemix_tb.sv && \
+	vvp -n build/model/siemix_tb.vvp
+
+model: pex
+	signoff sim $(CONFIG) model --corner tt --out build/model/run
+	$(MODEL_TESTBENCH)
+
+# The tcltests and the block configurations run beside the main configuration, whose
+# faults leave cores idle at its end; their logs follow its own.
 test: pex
-	tclsh tests/all.tcl
-	status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@status=0; rm -rf build/test; mkdir -p build/test; pids=""; \
+	$(MODEL_TESTBENCH) || status=1; \
+	tclsh tests/all.tcl > build/test/tcltests.log 2>&1 & pids="$$pids $$!"; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/test/*.log; do echo; echo "== $$log"; cat $$log; done; \
+	exit $$status

@@ -10,7 +10,8 @@ set wr_vecnames
 save v(rf) v(ifp) v(ifn) v(en) i(vsupply)
 
 * STEADY STATE FROM THE ENABLED OPERATING POINT
-tran 3.1737568394e-11 7.3313782991e-07 0 1.5868784197e-11
+* 50 ns of settling before the two-period window, as in the model bench
+tran 3.1737568394e-11 5.3875855327e-07 0 1.5868784197e-11
 linearize
 let vif = v(ifp)-v(ifn)
 wrdata steady.dat v(rf) vif

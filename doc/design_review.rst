@@ -7,7 +7,8 @@ were worked by hand against the locked coil model and the kit's model cards.
 R9 came from a second reading of the plan and was not simulated before the fix.
 The plan was fixed for every finding and no limit was eased. Findings R10 to
 R16 came from a review of the first transistor cut, which was run at its four
-corners and at four crossings before the core was drawn.
+corners and at four crossings before the core was drawn. R17 came from the
+sign-off run on the extracted core, and its fix adds a port to the mixer.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +189,15 @@ corners and at four crossings before the core was drawn.
        period after a wake-up of up to 1 us.
      - The README's bench time table from the sign-off logs on the extracted
        core.
+   * - R17
+     - After extraction the mixer's low-power conversion gain was 1.93 dB at
+       ff_cold against its 3 dB budget. With the 24-times bleed each switch
+       pair carries a quarter of its side current in low power, and 90 fF of
+       quad-source wiring takes the RF current that the slow switches refuse.
+     - minor (an own row; the chain's low-power row held by 7.5 dB)
+     - The bleed depends on the mode: a second reference diode switched in by
+       hg cuts it to 8 times in low power. The mixer gains an hg port.
+       Switching the bleed off entirely was rejected because the IF common
+       mode then falls to 0.69 V at ff_hot_wcs.
+     - Own rows ``mixer_gain_lp`` and ``lo_margin_lp`` in the mixer's
+       configuration at tt, ss_hot, ff_cold and ff_hot_wcs.

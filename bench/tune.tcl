@@ -1,0 +1,67 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl sim.tcl]
+source [file join $root tcl tune.tcl]
+
+set mode [lindex $argv 0]
+if {[llength $argv] != 1 || $mode ni {hg lp}} {
+    puts stderr "usage: tclsh bench/tune.tcl hg|lp"
+    exit 2
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "$name is not set: run this bench through signoff"
+        exit 2
+    }
+}
+set hgmode [expr {$mode eq "hg" ? 1 : 0}]
+
+# TRIM SEARCH
+if {[catch {
+    sim::trim_search $env(SIGNOFF_DIR) "tune $mode trim search" \
+        [list hgmode=$hgmode rfamp=0 enstart=1 ten=0]
+} result]} {
+    puts stderr "trim search failed: $result"
+    exit 1
+}
+lassign $result responses seconds
+
+set codes {}
+set centres {}
+set qs {}
+for {set c 0} {$c < 16} {incr c} {
+    if {![dict exists $responses $c]} {
+        puts stderr "the trim search returned no response for code $c"
+        exit 1
+    }
+    lappend codes $c
+    lappend centres [dict get $responses $c fc]
+    lappend qs [dict get $responses $c q]
+}
+
+# FIGURES
+if {[catch {
+    set code [measure::trim_pick $codes $centres $sim::f_rf]
+    set room [tune::room $centres $code $sim::f_rf]
+    lassign [measure::tuning $centres] range step
+} message]} {
+    puts stderr "trim figures failed: $message"
+    exit 1
+}
+
+set fc [lindex $centres $code]
+puts "code = $code"
+puts "room_low_codes = [dict get $room low_codes]"
+puts "room_high_codes = [dict get $room high_codes]"
+puts [format "room_low_mhz = %.3f" [expr {[dict get $room low] / 1e6}]]
+puts [format "room_high_mhz = %.3f" [expr {[dict get $room high] / 1e6}]]
+puts [format "range_mhz = %.3f" [expr {$range / 1e6}]]
+puts [format "step_mhz = %.3f" [expr {$step / 1e6}]]
+puts [format "centre_error_mhz = %.3f" [expr {($fc - $sim::f_rf) / 1e6}]]
+for {set c 0} {$c < 16} {incr c} {
+    puts [format "fc_c%d_mhz = %.3f" $c [expr {[lindex $centres $c] / 1e6}]]
+}
+for {set c 0} {$c < 16} {incr c} {
+    puts [format "q_c%d = %.3f" $c [lindex $qs $c]]
+}
+puts [format "ngspice run time %.1f s" $seconds]
