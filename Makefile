@@ -96,15 +96,25 @@ model: pex
 	signoff sim $(CONFIG) model --corner tt --out build/model/run
 	$(MODEL_TESTBENCH)
 
-# The tcltests and the block configurations run beside the main configuration, whose
-# faults leave cores idle at its end; their logs follow its own.
+# DATASHEET
+# From the last sign-off run (make test), the tune and crossings records and the cell
+# pictures, with three short runs of its own for the curves and the noise estimate.
+datasheet: pex
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	signoff sim $(ALL_CORNERS) cascade_noise --corner tt -j 1 --out build/datasheet/cascade_noise
+	signoff sim $(ALL_CORNERS) balun_curve --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/datasheet/balun_curve
+	signoff sim $(ALL_CORNERS) gain_curve --corner tt -j 1 --out build/datasheet/gain_curve
+	tclsh tcl/datasheet.tcl
+
+# The tcltests and the block configurations, one job each, run beside the main
+# configuration, whose faults leave cores idle at its end; their logs follow its own.
 test: pex
 	@status=0; rm -rf build/test; mkdir -p build/test; pids=""; \
 	$(MODEL_TESTBENCH) || status=1; \
 	tclsh tests/all.tcl > build/test/tcltests.log 2>&1 & pids="$$pids $$!"; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
-	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j 1 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -10,25 +10,46 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set dir $env(SIGNOFF_DIR)
 
 # DEVICES
-# Shorted dummies of the drawn quad and pair carry no current and are left out.
+# Shorted dummies of the drawn quad and pair carry no current and are left out. So are
+# the mode switches (gate on hg), which work in the linear region, and in high gain the
+# branch that a switch cuts off, whose nodes float at leakage levels.
 set devices {}
+set switched_nets {}
 foreach model {sg13_lv_nmos sg13_lv_pmos} {
     foreach device [sim::netlist_devices $env(SIGNOFF_NETLIST) siemix_mixer $model] {
         lassign $device name terminals
-        if {[lindex $terminals 0] ne [lindex $terminals 2]} {
-            lappend devices [list $name $model $terminals]
+        lassign $terminals drain gate source
+        if {$drain eq $source} {
+            continue
         }
+        if {$gate eq "hg"} {
+            puts "left out: mode switch $name"
+            foreach net [list $drain $source] {
+                if {$net ni {vdd vss}} { lappend switched_nets $net }
+            }
+            continue
+        }
+        lappend devices [list $name $model $terminals]
     }
 }
 if {[llength $devices] < 10} {
     puts stderr "only [llength $devices] mixer devices found in $env(SIGNOFF_NETLIST)"
     exit 1
 }
+set checked [dict create hg {} lp $devices]
+foreach device $devices {
+    lassign [lindex $device 2] drain gate source
+    if {$drain in $switched_nets || $source in $switched_nets} {
+        puts "left out in high gain: [lindex $device 0], cut off by a mode switch"
+    } else {
+        dict lappend checked hg $device
+    }
+}
 
 set control {}
 foreach {mode level} {hg 1 lp 0} {
     lappend control "alterparam hgmode=$level" "reset" "op"
-    foreach device $devices {
+    foreach device [dict get $checked $mode] {
         lassign $device name model
         lappend control "echo device $mode $name \$&[sim::mixer_probe $name $model vds] \$&[sim::mixer_probe $name $model vdss]"
     }
@@ -54,7 +75,7 @@ foreach mode {hg lp} {
             set node [list $cm $switch_vds]
         }
     }
-    if {[llength $pairs] != [llength $devices] || ![info exists node]} {
+    if {[llength $pairs] != [llength [dict get $checked $mode]] || ![info exists node]} {
         puts stderr "the log of mixer_op.sp lacks device or node lines for $mode"
         exit 1
     }

@@ -8,7 +8,11 @@ R9 came from a second reading of the plan and was not simulated before the fix.
 The plan was fixed for every finding and no limit was eased. Findings R10 to
 R16 came from a review of the first transistor cut, which was run at its four
 corners and at four crossings before the core was drawn. R17 came from the
-sign-off run on the extracted core, and its fix adds a port to the mixer.
+sign-off run on the extracted core. Its first fix, with an 8-times low-power
+bleed, was read by a reviewer who had only the specification, the plan and the
+change, and who worked its headroom, power-down, mode switching and layout
+through by hand and with operating points. The reading found the two faults
+now listed under R17 and the 12-times bleed answers both.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +200,9 @@ sign-off run on the extracted core, and its fix adds a port to the mixer.
        quad-source wiring takes the RF current that the slow switches refuse.
      - minor (an own row; the chain's low-power row held by 7.5 dB)
      - The bleed depends on the mode: a second reference diode switched in by
-       hg cuts it to 8 times in low power. The mixer gains an hg port.
-       Switching the bleed off entirely was rejected because the IF common
-       mode then falls to 0.69 V at ff_hot_wcs.
+       hg halves it to 12 times in low power. The mixer gains an hg port.
+       Switching the bleed off, or 8 times, let the low-power switch Vds fall
+       to 0.24 V at ff_hot_wcs.
      - Own rows ``mixer_gain_lp`` and ``lo_margin_lp`` in the mixer's
-       configuration at tt, ss_hot, ff_cold and ff_hot_wcs.
+       configuration at tt, ss_hot, ff_cold and ff_hot_wcs, and its headroom
+       rows of ``mixer_op`` at ff_hot_wcs.

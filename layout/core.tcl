@@ -908,16 +908,16 @@ proc siemix_mixer::bleed {} {
     rect metal1 -0.405 [expr {$gate - 0.9}] -0.105 $gate
     stack 1 5 -0.255 [expr {$gate - 0.73}]
 
-    # Low-power reference diode and its switch, right of the bleed. The diode's middle
-    # column and gates are bleed_mid, its outer columns bleed_lp.
-    device sg13_lv_pmos 27.5 [expr {$y - 0.095}] w 2 l 0.5 nf 2 conn_gates 1 topc 0 botc 1 viagate 0
-    rect metal1 27.35 [expr {$gate + 0.1}] 27.65 [expr {$y - 0.9}]
+    # Low-power reference diode and its switch, right of the bleed. The diode's left
+    # column and gate are bleed_mid, its right column bleed_lp.
+    device sg13_lv_pmos 27.5 [expr {$y - 0.095}] w 2 l 0.5 nf 1 topc 0 botc 1 viagate 0
+    rect metal1 26.93 [expr {$gate + 0.1}] 27.19 [expr {$y - 0.9}]
     device sg13_lv_pmos 31.0 [expr {$y - 0.095}] w 2 l 0.13 nf 1 topc 0 botc 1
-    rect metal1 24.0 [expr {$gate - 0.105}] 28.38 [expr {$gate + 0.105}]
-    foreach x {26.62 28.38 30.745} {
+    rect metal1 24.0 [expr {$gate - 0.105}] 27.94 [expr {$gate + 0.105}]
+    foreach x {27.94 30.745} {
         rect metal1 [expr {$x - 0.13}] [expr {$y + 0.85}] [expr {$x + 0.13}] [expr {$y + 1.5}]
     }
-    rect metal1 26.49 [expr {$y + 1.25}] 30.875 [expr {$y + 1.5}]
+    rect metal1 27.81 [expr {$y + 1.25}] 30.875 [expr {$y + 1.5}]
     rect metal1 31.125 [expr {$y + 0.85}] 31.385 50.95
 
     # hg runs on metal2 to the right edge

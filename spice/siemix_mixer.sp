@@ -63,15 +63,16 @@ xm_sw4 ifp lon drainn vss sg13_lv_nmos w=48u l=0.13u ng=12
 * In high gain three quarters of each RF pair current come from these PMOS sources instead
 * of the loads, so the load drop is a quarter of the tail current times rsil. That holds the
 * switch Vds when rsil is high while fast switches lift the quad source. In low power the
-* second reference diode cuts the bleed to a quarter of each side, so the switches carry
-* enough current to take the RF current from the quad-source wiring. The reference stack
-* copies the tail stack, so the bleed follows the tail at every corner.
+* second reference diode halves the bleed, so the switches carry enough current to take the
+* RF current from the quad-source wiring, while the loads still leave the switches 0.25 V
+* at ff_hot_wcs. The reference stack copies the tail stack, so the bleed follows the tail at
+* every corner.
 xm_bleed_rf bleed_mid vrf bleed_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; one RF pair finger
 xm_bleed_tail bleed_tail vtail vss vss sg13_lv_nmos w=4u l=0.26u ng=2  ; two tail fingers, 1/64 of the tail
 xm_bleed_ref bleed_mid bleed_mid vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xm_bleed_ref_lp bleed_mid bleed_mid bleed_lp vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; low power: 8 times, not 24
-xm_bleed_lp bleed_lp hg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          ; 1 mV at 4 uA
-xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24     ; 24 times, three eighths of the tail
+xm_bleed_ref_lp bleed_mid bleed_mid bleed_lp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; low power only
+xm_bleed_lp bleed_lp hg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; about 4 mV at 3 uA
+xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 ; 24 times (hg) or 12 times (lp) the reference
 xm_bleedn drainn bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24
 
 * LOADS

@@ -28,29 +28,37 @@ mode-dependent bleed must go lower than 16 times in low power.
 ## Fix
 
 Attempt 2 makes the bleed depend on the mode. A second PMOS reference diode
-(4 um, two fingers) sits beside the 2 um one, and a small PMOS switch driven by
-hg connects its source in low power only. The bleed sources then mirror 8 times
-the reference current instead of 24 times, so in low power each switch pair
-carries three quarters of its side current, and its input conductance is three
-times higher against the quad-source wiring. High gain is unchanged. The mixer
-gains an hg port, drawn as a Metal2 pin on the right edge, and the two devices
-sit in the bleed's n-well beside the bleed sources, so the quad-source wiring is
-untouched.
+(2 um, like the first) sits beside the reference, and a small PMOS switch driven
+by hg connects its source in low power only. The bleed sources then mirror 12
+times the reference current instead of 24 times, so in low power each switch
+pair carries half of its side current instead of a quarter, and its input
+conductance is twice as high against the quad-source wiring. High gain is
+unchanged. The mixer gains an hg port, drawn as a Metal2 pin on the right edge,
+and the two devices sit in the bleed's n-well beside the bleed sources, so the
+quad-source wiring is untouched.
 
 Schematic runs at ff_cold with the low-power bleed at 0, 4 and 8 times gave
 4.51, 4.46 and 4.40 dB. At ff_hot_wcs the bleed switched off entirely let the
-IF common mode fall to 0.69 V in low power and gave only 4.79 dB, against 5.91 dB
-at 8 times, so 8 times was kept.
+IF common mode fall to 0.69 V in low power and gave only 4.79 dB.
 
-`signoff sim signoff/siemix_mixer.toml mixer_lo` on the extracted mixer of
-commit 01dd1e3:
+The first version of the fix (commit 01dd1e3) used 8 times. A reading of that
+change found two faults that `mixer_lo` does not show:
+- the switch Vds at balance in low power was 0.238 V at ff_hot_wcs against the
+  0.25 V of the headroom rows, because the loads then carry three quarters of
+  each side current;
+- `mixer_op` held the new mode switch, which works in the linear region, and in
+  high gain the cut-off diode, whose source floats at leakage levels, to the
+  20 mV saturation margin, so the locked-corner margin rows failed.
 
-| Corner | Gain, hg | Gain, lp | Margin, hg | Margin, lp | IF common mode, lp |
-|---|---|---|---|---|---|
-| tt | 9.03 dB | 5.77 dB | 59.3 mV | 99.9 mV | 0.98 V |
-| ss_hot | 10.25 dB | 6.73 dB | 60.6 mV | 102.9 mV | 0.80 V |
-| ff_cold | 7.16 dB | 4.01 dB | 59.5 mV | 98.6 mV | 1.16 V |
-| ff_hot_wcs | 9.21 dB | 4.33 dB | 43.7 mV | 86.6 mV | 0.78 V |
+The bleed was set to 12 times in low power, `mixer_op` leaves out devices gated
+by hg and, in high gain, the branch they cut off (and prints what it left out),
+and the mixer's configuration now holds the headroom rows of `mixer_op` at
+ff_hot_wcs as well.
 
-The low-power row now holds with 1 dB to spare at ff_cold, and high gain still
-reads 7.16 dB there (7.2 dB before).
+Runs on the extracted mixer of the 12-times layout (`signoff sim`, extracted
+core): `mixer_lo` at ff_cold gave 7.16 dB in high gain and 3.86 dB in low
+power, with 100 mV of margin. `mixer_op` at ff_hot_wcs gave a switch Vds of
+0.288 V (high gain) and 0.268 V (low power), an IF common mode of 0.83 V in low
+power and at least 33 mV of margin, and at tt and ss_hot the high-gain margins
+of 52.8 and 43.6 mV are those of the layout before the change. The figures of
+every corner come from the sign-off run named in the README.
