@@ -106,17 +106,18 @@ datasheet: pex
 	signoff sim $(ALL_CORNERS) gain_curve --corner tt -j 1 --out build/datasheet/gain_curve
 	tclsh tcl/datasheet.tcl
 
-# The tcltests and the block configurations, one job each, run beside the main
-# configuration, whose faults leave cores idle at its end; their logs follow its own.
+# The main configuration runs alone, because more ngspice runs than cores halve the
+# machine's throughput. The tcltests and the block configurations, three jobs each, follow
+# it side by side, and their logs follow its own.
 test: pex
 	@status=0; rm -rf build/test; mkdir -p build/test; pids=""; \
 	$(MODEL_TESTBENCH) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	tclsh tests/all.tcl > build/test/tcltests.log 2>&1 & pids="$$pids $$!"; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
-	  signoff run $$config -j 1 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j 3 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	signoff run $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/test/*.log; do echo; echo "== $$log"; cat $$log; done; \
 	exit $$status

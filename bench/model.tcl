@@ -109,7 +109,12 @@ foreach {mode hgmode} $modes {
         lappend decks chain_${mode}_$run.sp
     }
 }
-set logs [sim::run_parallel $dir $decks]
+# Two at a time: signoff runs the four corners at once, and more ngspice runs than
+# cores cut the machine's throughput by half.
+set logs [dict create]
+foreach {first second} $decks {
+    set logs [dict merge $logs [sim::run_parallel $dir [list $first $second]]]
+}
 
 set chain [dict create]
 foreach deck $decks {

@@ -382,12 +382,20 @@ proc datasheet::bench_dir {run bench where} {
 }
 
 # Every row of a run with its limit, worst value, typical value and netlist, in the order
-# of its configuration. Rows added to the configuration since the run come back apart.
+# of its configuration. Rows added to the configuration since the run come back apart, and
+# so do the failed checks of its pending list.
 proc datasheet::results {run} {
     set config [dict get $run config]
     set spec [dict get $run report checks spec]
     set found [dict create]
+    set stale {}
     foreach item [dict get $spec items] {
+        if {[string match pending/* [dict get $item name]]} {
+            if {[dict get $item status] ne "pass"} {
+                lappend stale "[dict get $item name]: [dict get $item text]"
+            }
+            continue
+        }
         if {[dict get $item name] ne "corners"} {
             dict set found [dict get $item name] [dict create text [dict get $item text] \
                 verdict [expr {[dict get $item status] eq "pass" ? "met" : "missed"}] \
@@ -453,7 +461,7 @@ proc datasheet::results {run} {
     if {[dict size $found] > 0} {
         error "rows of the $config run are no longer in signoff/$config.toml: [join [dict keys $found] {, }]"
     }
-    return [list $rows $added]
+    return [list $rows $added $stale]
 }
 
 # RECORDS IN DOC
@@ -798,12 +806,16 @@ proc datasheet::main {arguments} {
     set runs [dict create]
     set results [dict create]
     set added [dict create]
+    set stale [dict create]
     foreach config $configs {
         dict set runs $config [load_run $signoff_dir $config]
-        lassign [results [dict get $runs $config]] rows new
+        lassign [results [dict get $runs $config]] rows new pending_checks
         dict set results $config $rows
         if {[llength $new]} {
             dict set added $config $new
+        }
+        if {[llength $pending_checks]} {
+            dict set stale $config $pending_checks
         }
     }
     set main [dict get $runs siemix]
@@ -982,6 +994,13 @@ proc datasheet::main {arguments} {
     }
     lappend lines "Each configuration in `signoff/` was run with `signoff run`. The commit of a run is the newest commit made before the run ended whose files match the input hashes in its report, or the checked-out commit where none does." ""
     lappend lines {*}[table {Run Verdict Commit "Commit from"} $run_rows] ""
+    dict for {config checks} $stale {
+        lappend lines "The run of `signoff/$config.toml` also failed these checks of its pending list:" ""
+        foreach check $checks {
+            lappend lines "- $check"
+        }
+        lappend lines ""
+    }
 
     set result_rows {}
     set pending {}
@@ -999,7 +1018,13 @@ proc datasheet::main {arguments} {
                 continue
             }
             set unit [expr {[dict get $row unit] eq "" ? "" : " [dict get $row unit]"}]
-            set typical [expr {[dict get $row typical] eq "" ? "[dict get $row count] samples" : "[format_value [dict get $row typical]]$unit"}]
+            if {[dict get $row typical] ne ""} {
+                set typical "[format_value [dict get $row typical]]$unit"
+            } elseif {[dict get $row count] > 1} {
+                set typical "[dict get $row count] samples"
+            } else {
+                set typical "not run"
+            }
             lappend result_rows [list $name [dict get $row about] [dict get $row limit]$unit $typical \
                 "[format_value [dict get $row worst]]$unit" [dict get $row where] [dict get $row netlist] \
                 [dict get $row verdict] $config]

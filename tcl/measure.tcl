@@ -309,6 +309,19 @@ proc measure::worst {values {direction max}} {
     return $result
 }
 
+# Index of the largest value, the first where several are equal.
+proc measure::PeakIndex {values} {
+    set peak 0
+    set index 0
+    foreach value $values {
+        if {$value > [lindex $values $peak]} {
+            set peak $index
+        }
+        incr index
+    }
+    return $peak
+}
+
 # The vertex is taken in linear frequency, so uneven point spacing is allowed.
 proc measure::peak_frequency {freqs mags} {
     set freqs [NumberList freqs $freqs 3]
@@ -324,14 +337,7 @@ proc measure::peak_frequency {freqs mags} {
         set previous $freq
     }
 
-    set peak 0
-    set index 0
-    foreach mag $mags {
-        if {$mag > [lindex $mags $peak]} {
-            set peak $index
-        }
-        incr index
-    }
+    set peak [PeakIndex $mags]
     if {$peak == 0 || $peak == [llength $mags] - 1} {
         Fail "the peak lies on the edge of the sweep at [lindex $freqs $peak]"
     }
@@ -352,14 +358,7 @@ proc measure::peak_frequency {freqs mags} {
 # between the points that straddle them.
 proc measure::resonance {freqs mags} {
     set fc [peak_frequency $freqs $mags]
-    set peak 0
-    set index 0
-    foreach mag $mags {
-        if {$mag > [lindex $mags $peak]} {
-            set peak $index
-        }
-        incr index
-    }
+    set peak [PeakIndex $mags]
     lassign [lrange $freqs $peak-1 $peak+1] x0 x1 x2
     lassign [lrange $mags $peak-1 $peak+1] y0 y1 y2
     set top [expr {$y0 * ($fc - $x1) * ($fc - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
