@@ -107,7 +107,7 @@ datasheet: pex
 	tclsh tcl/datasheet.tcl
 
 # The main configuration runs alone, because more ngspice runs than cores halve the
-# machine's throughput. The tcltests and the block configurations, three jobs each, follow
+# machine's throughput. The tcltests, and the block configurations with four jobs each, follow
 # it side by side, and their logs follow its own.
 test: pex
 	@status=0; rm -rf build/test; mkdir -p build/test; pids=""; \
@@ -116,7 +116,7 @@ test: pex
 	tclsh tests/all.tcl > build/test/tcltests.log 2>&1 & pids="$$pids $$!"; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
-	  signoff run $$config -j 3 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config -j 4 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/test/*.log; do echo; echo "== $$log"; cat $$log; done; \

@@ -645,40 +645,6 @@ proc datasheet::cascade_run {dir} {
 
 # CURVES
 
-# Centre, peak and loaded Q of a resonance from its -3 dB points, interpolated linearly.
-proc datasheet::resonance {freqs mags} {
-    set freqs [measure::NumberList freqs $freqs 3]
-    set mags [measure::NumberList mags $mags 3]
-    if {[llength $freqs] != [llength $mags]} {
-        error "freqs and mags differ in length"
-    }
-    set centre [measure::peak_frequency $freqs $mags]
-    set peak [measure::worst $mags max]
-    set index [lsearch -exact -real $mags $peak]
-    set level [expr {$peak / sqrt(2.0)}]
-    set edges {}
-    foreach direction {-1 1} {
-        set edge {}
-        for {set i $index} {$i + $direction >= 0 && $i + $direction < [llength $mags]} {incr i $direction} {
-            set next [expr {$i + $direction}]
-            set m0 [lindex $mags $i]
-            set m1 [lindex $mags $next]
-            if {$m1 < $level} {
-                set f0 [lindex $freqs $i]
-                set f1 [lindex $freqs $next]
-                set edge [expr {$f0 + ($f1 - $f0) * ($m0 - $level) / ($m0 - $m1)}]
-                break
-            }
-        }
-        if {$edge eq ""} {
-            error "the response does not fall by 3 dB on both sides of its peak within the sweep"
-        }
-        lappend edges $edge
-    }
-    lassign $edges low high
-    return [dict create fc $centre peak $peak q [expr {$centre / ($high - $low)}]]
-}
-
 # Conversion gain of the architecture's Model section, as model/siemix.sv computes it.
 proc datasheet::gconv {gain_db fc q mixer_db f} {
     foreach name {gain_db fc q mixer_db f} {
@@ -728,7 +694,7 @@ proc datasheet::model_parameters {signoff_dir gain_dir plot_dir mixer_gains wake
         set qs {}
         for {set code 0} {$code < 16} {incr code} {
             set data [measure::read_wrdata [file join $gain_dir gain_${level}_$code.dat]]
-            set response [resonance [dict get $data frequency] [dict get $data balun]]
+            set response [measure::resonance [dict get $data frequency] [dict get $data balun]]
             lappend pairs [list [measure::gain_db [dict get $response peak] 0.5] [dict get $response fc]]
             lappend qs [dict get $response q]
         }

@@ -284,23 +284,23 @@ proc lorentzian {fc q {step 2.5e6}} {
 }
 
 test resonance-1 {centre and loaded Q of a known resonance} -body {
-    set response [datasheet::resonance {*}[lorentzian 1.6e9 8.0]]
+    set response [measure::resonance {*}[lorentzian 1.6e9 8.0]]
     list [near 1.6e9 [dict get $response fc] 1e6] [near 8.0 [dict get $response q] 0.08] \
         [near 2.0 [dict get $response peak] 1e-3]
 } -result {1 1 1}
 
 test resonance-2 {twice the Q reads twice the Q} -body {
-    near 16.0 [dict get [datasheet::resonance {*}[lorentzian 1.6e9 16.0]] q] 0.16
+    near 16.0 [dict get [measure::resonance {*}[lorentzian 1.6e9 16.0]] q] 0.16
 } -result 1
 
 test resonance-3 {the band edges are interpolated between coarse points} -body {
-    near 8.0 [dict get [datasheet::resonance {*}[lorentzian 1.61e9 8.0 10e6]] q] 0.02
+    near 8.0 [dict get [measure::resonance {*}[lorentzian 1.61e9 8.0 10e6]] q] 0.02
 } -result 1
 
 test resonance-4 {a band edge outside the sweep fails} -body {
-    lassign [lorentzian 1.6e9 2.0] freqs mags
-    datasheet::resonance $freqs $mags
-} -returnCodes error -match glob -result {*does not fall by 3 dB*}
+    lassign [lorentzian 1.6e9 1.8] freqs mags
+    measure::resonance $freqs $mags
+} -returnCodes error -match glob -result {*does not fall to half power*}
 
 test gconv-1 {peak and half-power points} -body {
     list [near 27.0 [datasheet::gconv 20.0 1.6e9 8.0 7.0 1.6e9] 1e-12] \

@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils L
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit 450a54d. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every row was met and all three faults were caught. The balun, bank and mixer configurations gave SIGNOFF PASS, and the main configuration failed only because `signoff/pending` still listed `model_agreement`, which the run met; that row has since been removed. `doc/datasheet.md` holds the same run as generated tables and plots.
+The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit 0eb2476. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every row was met, all three faults were caught, and all four configurations gave SIGNOFF PASS. The clean-clone run of commit 450a54d, the same circuit and layout, printed the same figures. `doc/datasheet.md` holds the run as generated tables and plots.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The project's own rows, from the same runs:
 | Tuned bank code | 1 to 14 | 6 | 2 (ss_hot, ss_cold) and 10 (ff_cold) | conv_hg, conv_lp |
 | Supply current with en low | at most 1 uA | 0.019 uA | 0.022 uA (ff_cold) | wake_hg, wake_lp |
 | Own LU.b and wide-metal spacing counts | 0 | 0 on every rule | | layout_rules |
-| Model conversion gain, low power, tuned code | at least 12 dB, at tt | 22.5 dB | | model |
+| Model conversion gain, low power, tuned code | at least 12 dB, at tt | 22.5 dB | 22.5 dB (ff_cold, printed, not held) | model |
 | RF pair and tail Vds minus Vdsat under LO drive | at least 20 mV | 59.3 mV (hg) | 43.7 mV (ff_hot_wcs, hg) | mixer_lo |
 | Mixer conversion gain under LO drive, high gain | at least 5 dB | 9.0 dB | 7.2 dB (ff_cold) | mixer_lo |
 | Mixer conversion gain under LO drive, low power | at least 3 dB | 5.6 dB | 3.9 dB (ff_cold) | mixer_lo |
@@ -53,7 +53,7 @@ The project's own rows, from the same runs:
 | Smallest real part of the input impedance, 0.1 to 200 GHz | above 0 ohm | 0.36 ohm | 0.29 ohm (ss_hot) | ring |
 | Bank range, code 0 to 15, high gain | at least 240 MHz | 251 MHz | 250 MHz (ss_hot) | bank |
 
-The mixer rows run at tt, ss_hot, ff_cold and ff_hot_wcs, the balun and bank rows at tt, ss_hot and ff_cold, and the ff_hot_wcs figures of `mixer_op` come from the mixer's configuration. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read 358.8 to 359.2 degrees on phase_hg, the missing balun tie fails the own LU.b row, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 to 7.5 dB at the four corners against 12 dB (6.8 dB at tt, where the chain transient read 7.3 dB). That fault now runs at tt alone, the corner of its row.
+The mixer rows run at tt, ss_hot, ff_cold and ff_hot_wcs, the balun and bank rows at tt, ss_hot and ff_cold, and the ff_hot_wcs figures of `mixer_op` come from the mixer's configuration. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read 358.8 to 359.2 degrees on phase_hg, the missing balun tie fails the own LU.b row, and the mixer loads with a dropped zero gave a model low-power gain of 6.8 dB at tt against 12 dB (the chain transient read 7.3 dB). That fault runs at tt alone, the corner of its row; in the run of 450a54d, when the row still held every corner, it read 6.3 to 7.5 dB at all four.
 
 The model bench printed these figures of its own on the extracted core:
 
@@ -160,18 +160,20 @@ The mixer's bleed depends on the mode (review finding R17): in high gain the PMO
 
 ## Benches
 
-The times are the elapsed times of each bench's runs at every corner in the clean-clone run of commit 450a54d, read from the file times of its run folders. That run started the three block configurations and the tcltests beside the main configuration, and the model bench ran its four chain transients at once, so up to 17 ngspice runs shared the 8 cores and each ran two to four times slower than alone. It took 51 minutes. `make test` now runs the main configuration alone, the model bench runs two transients at a time, and the mixer-load fault runs at tt alone.
+The times are the elapsed times of each bench's runs in the clean-clone run of commit 0eb2476, read from the file times of its run folders. The main configuration ran alone on the 8 cores, with up to eight ngspice runs at once, and took 35.5 minutes; the block configurations and the tcltests then took 9 minutes side by side, and the whole `.ci/run` 46 minutes.
 
 | Bench | Configuration | Work | Elapsed per corner |
 |---|---|---|---|
-| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then 3 IF periods of transient | 509 to 541 s |
-| wake_hg, wake_lp | siemix | 0.54 us steady transient, then 1.35 us from power-down | 1162 to 1202 s |
-| model | siemix | 32 AC sweeps, two bias transients, four chain transients of 0.54 us | 660 to 674 s |
+| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then 3 IF periods of transient | 339 to 384 s |
+| wake_hg, wake_lp | siemix | 0.54 us steady transient, then 1.35 us from power-down | 715 to 897 s |
+| model | siemix | 32 AC sweeps, two bias transients, four chain transients of 0.54 us, two at a time | 516 to 576 s |
 | s11, nf, phase, mixer_op | siemix | AC, .noise and operating points | under 3 s |
-| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 629 to 1287 s |
-| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 191 to 511 s |
+| faults | siemix | two short benches, two layout builds and the model bench at tt | 428 s in all |
+| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 328 to 380 s |
+| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 150 to 177 s |
+| bank | siemix_bank | 16 AC sweeps | 95 to 105 s |
 
-The same chain transient alone on the machine took 152 s, and with eight at once 208 s (conv_hg at tt, 0.73 us).
+CI therefore misses the architecture's 30 minutes on 8 cores (R16), and that miss stands in `signoff/pending`. The machine ran slower than when the first extracted runs were timed: the same conv bench took 175 to 276 s in the clean-clone run of commit 9b9bf65 and 339 to 384 s here, and one conv chain transient took 152 s alone. An earlier run that started the block configurations and the model's four chain transients beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` now keeps the main configuration alone.
 
 ## Tune records
 
@@ -189,10 +191,10 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds one item, the largest bank step of the architecture (see Tune records). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds two items: the largest bank step of the architecture (see Tune records) and the CI time (see Benches). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
-The last sign-off run, the clean-clone `.ci/run` of commit 450a54d, gave SIGNOFF PASS for the balun, bank and mixer configurations and SIGNOFF FAIL for the main configuration, on the stale pending row alone. Every row was met there, every fault was caught, and the testbench and tcltests closed with 328 passed, 0 failed. Only SIGNOFF PASS is signed off.
+The last sign-off run, the clean-clone `.ci/run` of commit 0eb2476, gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 328 passed, 0 failed. Only SIGNOFF PASS is signed off.
 
 Siemix has no clocked or synthesised logic: mode, code and enable are decoded by static CMOS gates inside the blocks, so no OpenROAD flow and no logic fault apply.
