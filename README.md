@@ -191,7 +191,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds two items: the largest bank step of the architecture (see Tune records) and the CI time (see Benches). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds three items: the largest bank step of the architecture (see Tune records), the CI time (see Benches), and the power-down current at the ff_hot_wcs crossing, where an operating point of the whole chip on the schematic drew 1.01 uA against the own 1 uA row, which the wake benches hold at the locked corners only. Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
