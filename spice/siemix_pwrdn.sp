@@ -33,6 +33,6 @@ xmn_clamp_vrf vrf pd vss vss sg13_lv_nmos w=2u l=0.13u
 xmn_clamp_vtail vtail pd vss vss sg13_lv_nmos w=2u l=0.13u
 
 * MIXER SUPPLY HEADER
-xmp_header vmix pd vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40 ; 6 mV drop at 0.8 mA and ss_hot
+xmp_header vmix pd vdd vdd sg13_lv_pmos w=200u l=0.18u ng=40 ; 13 mV at 0.88 mA, 0.18 uA off at ff_hot_wcs
 
 .ends siemix_pwrdn

@@ -191,10 +191,12 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds three items: the largest bank step of the architecture (see Tune records), the CI time (see Benches), and the power-down current at the ff_hot_wcs crossing, where an operating point of the whole chip on the schematic drew 1.01 uA against the own 1 uA row, which the wake benches hold at the locked corners only. Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds two items: the largest bank step of the architecture (see Tune records) and the CI time (see Benches).
+
+After the sign-off run of 0eb2476 the wake benches were run at the ff_hot_wcs crossing, where the supply current with en low read 1.009 uA against the own 1 uA row. The mixer supply header leaked there, and it is now drawn at 0.18 um instead of 0.13 um, which gives 0.63 uA at that crossing and costs 4.7 mV of extra header drop (`doc/failure_powerdown_crossing.md`). The figures of the Results section predate that change, which moved the mixer's headroom at balance by at most 4.3 mV (43.6 to 39.3 mV at ss_hot in high gain, from `signoff sim` of `mixer_op`). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
-The last sign-off run, the clean-clone `.ci/run` of commit 0eb2476, gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 328 passed, 0 failed. Only SIGNOFF PASS is signed off.
+The clean-clone `.ci/run` of commit 0eb2476 gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 328 passed, 0 failed. Only SIGNOFF PASS is signed off.
 
 Siemix has no clocked or synthesised logic: mode, code and enable are decoded by static CMOS gates inside the blocks, so no OpenROAD flow and no logic fault apply.
