@@ -287,7 +287,7 @@ proc cascade::main {} {
         [list code=$code hgmode=1 rfamp=2m rfac=0 enstart=1 ten=0 vlo=$vlo] [join $control \n]]
     set seconds [expr {$seconds + [sim::seconds [sim::run $dir conversion.sp]]}]
     set data [measure::read_wrdata [file join $dir conversion.dat]]
-    set samples [expr {385 * $sim::per_rf}]
+    set samples $sim::window
     lassign [sim::tail $data vrf $samples] times input
     lassign [sim::tail $data vif $samples] times output
     set conversion_db [measure::gain_db \

@@ -51,32 +51,18 @@ if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
 }
 
 # TRANSIENT AT THE TUNED CODE
-# Three IF periods: the first settles, the last two are the DFT window.
-set samples [expr {2 * 385 * $sim::per_rf}]
-set stop [expr {3 * $sim::t_if}]
-set control [list \
-    "save v(rf) v(rfin) v(ifp) v(ifn) i(vsupply)" \
-    "tran $sim::step $stop 0 $sim::max_step" \
-    "linearize" \
-    "let vif = v(ifp)-v(ifn)" \
-    "let idd = -i(vsupply)" \
-    "wrdata chain.dat v(rf) v(rfin) vif idd" \
-    "rusage totalcputime"]
+set control [sim::chain_control chain.dat {v(rfin) i(vsupply)} {{idd = -i(vsupply)}} {v(rfin) idd}]
 sim::write [file join $dir chain.sp] [deck "conv $mode chain at code $code" $code [join $control \n]]
 set seconds [expr {$seconds + [sim::seconds [sim::run $dir chain.sp]]}]
 set data [measure::read_wrdata [file join $dir chain.dat]]
 
-lassign [sim::tail $data v(rf) $samples] times source
-lassign [sim::tail $data v(rfin) $samples] times pin
-lassign [sim::tail $data vif $samples] times output
-lassign [sim::tail $data idd $samples] times supply
-set source_amplitude [lindex [measure::tone $times $source $sim::f_rf] 0]
+lassign [sim::tail $data v(rfin) $sim::window] times pin
+lassign [sim::tail $data vif $sim::window] times output
+lassign [sim::tail $data idd $sim::window] times supply
 set pin_amplitude [lindex [measure::tone $times $pin $sim::f_rf] 0]
 set if_amplitude [lindex [measure::tone $times $output $sim::f_if] 0]
 set idd [expr {[tcl::mathop::+ {*}$supply] / [llength $supply]}]
 
-# Gain from the available source voltage, half the open-circuit amplitude,
-# so that a poor input match costs gain here as it does in the system.
 puts "code = $code"
 puts [format "gain_db = %.3f" [measure::gain_db $if_amplitude [expr {$source_amplitude / 2}]]]
 puts [format "gain_pin_db = %.3f" [measure::gain_db $if_amplitude $pin_amplitude]]

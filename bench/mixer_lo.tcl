@@ -45,7 +45,7 @@ sim::write [file join $dir mixer_lo.sp] [sim::chip_deck "mixer under LO drive" \
 set log [sim::run $dir mixer_lo.sp]
 
 # FIGURES
-set samples [expr {385 * $sim::per_rf}]
+set samples $sim::window
 puts [format "LO common mode %.3f V" $vlo]
 foreach mode {hg lp} {
     set vdsat [dict create]

@@ -15,14 +15,9 @@ set dir $env(SIGNOFF_DIR)
 set rf_amplitude 2e-3   ;# open-circuit, as in the conv benches
 set modes {hg 1 lp 0}
 
-# Settling of the chain transients. The gain read over the same two IF periods moves by
-# under 0.001 dB whether they start 30 ns or one IF period after the operating point
-# (conv_hg at tt), so these runs settle for 50 ns where conv settles for a whole period.
-set settle 50e-9
-
-proc params {hgmode code} {
+proc params {hgmode} {
     global rf_amplitude
-    return [list code=$code hgmode=$hgmode rfamp=$rf_amplitude rfac=1 enstart=1 ten=0]
+    return [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0]
 }
 
 # BALUN AC OVER THE 16 CODES
@@ -34,8 +29,7 @@ set far_ac_db [dict create]
 foreach {mode hgmode} $modes {
     set mode_dir [file join $dir ac_$mode]
     file mkdir $mode_dir
-    lassign [sim::trim_search $mode_dir "model $mode balun AC" \
-        [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0]] responses seconds
+    lassign [sim::trim_search $mode_dir "model $mode balun AC" [params $hgmode]] responses seconds
     set entries {}
     set centres {}
     set qs {}
@@ -92,20 +86,12 @@ set wake_delay [measure::worst $wake_delays max]
 # CHAIN TRANSIENTS
 # Per mode, one run at the far code fits the mixer gain and one at the tuned code is the
 # reference, so the model is judged at a code that it was not fitted on.
-set samples [expr {2 * 385 * $sim::per_rf}]
-set stop [expr {$settle + 2 * $sim::t_if}]
 set decks {}
 foreach {mode hgmode} $modes {
     foreach {run code} [list far [dict get $far $mode] tuned [dict get $tuned $mode]] {
-        set control [list \
-            "save v(rf) v(ifp) v(ifn)" \
-            "tran $sim::step $stop 0 $sim::max_step" \
-            "linearize" \
-            "let vif = v(ifp)-v(ifn)" \
-            "wrdata chain_${mode}_$run.dat v(rf) vif" \
-            "rusage totalcputime"]
+        set control [sim::chain_control chain_${mode}_$run.dat]
         sim::write [file join $dir chain_${mode}_$run.sp] \
-            [sim::chip_deck "model $mode chain at code $code" [params $hgmode $code] [join $control \n]]
+            [sim::chip_deck "model $mode chain at code $code" [list code=$code {*}[params $hgmode] rfac=1] [join $control \n]]
         lappend decks chain_${mode}_$run.sp
     }
 }
@@ -119,12 +105,7 @@ foreach {first second} $decks {
 set chain [dict create]
 foreach deck $decks {
     set name [file rootname $deck]
-    set data [measure::read_wrdata [file join $dir $name.dat]]
-    lassign [sim::tail $data v(rf) $samples] times source
-    lassign [sim::tail $data vif $samples] times output
-    set source_amplitude [lindex [measure::tone $times $source $sim::f_rf] 0]
-    set if_amplitude [lindex [measure::tone $times $output $sim::f_if] 0]
-    dict set chain $name [measure::gain_db $if_amplitude [expr {$source_amplitude / 2}]]
+    dict set chain $name [sim::chain_gain [measure::read_wrdata [file join $dir $name.dat]]]
 }
 
 # MODEL PARAMETERS

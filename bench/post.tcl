@@ -73,9 +73,8 @@ proc nf {} {
 
 proc wake {} {
     set steady [load steady.dat]
-    set samples [expr {2 * 385 * $sim::per_rf}]
-    lassign [sim::tail $steady v(rf) $samples] times source
-    lassign [sim::tail $steady vif $samples] times output
+    lassign [sim::tail $steady v(rf) $sim::window] times source
+    lassign [sim::tail $steady vif $sim::window] times output
     set final [measure::gain_db [lindex [measure::tone $times $output $sim::f_if] 0] \
         [lindex [measure::tone $times $source $sim::f_rf] 0]]
 

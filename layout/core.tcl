@@ -255,7 +255,8 @@ proc siemix_balun::draw {} {
 namespace eval siemix_bank {
     variable fixed_side 15.59       ;# fixed plate side (um), re-centred after extraction
     variable fixed_room 22.0        ;# largest fixed side the floorplan keeps room for
-    variable plate_side {7.37 9.75 13.15 18.29}
+    variable plate_side {7.14 9.56 13.02 18.10}
+    variable plate_length {7.13 9.55 13.01 18.10}   ;# finer trim of the section steps than the side
     variable half_fingers {2 4 8 16}
     variable piece_length 34.48     ;# 20 rsil pieces make one 10 kohm pull
     variable pieces 20
@@ -310,6 +311,7 @@ proc siemix_bank::line_index {net} {
 # diffusion. Drains are tapped upward to the outp plate, sources downward.
 proc siemix_bank::section {k xc} {
     variable plate_side
+    variable plate_length
     variable half_fingers
     variable piece_length
     variable pieces
@@ -356,7 +358,7 @@ proc siemix_bank::section {k xc} {
             rect $via [expr {$xc - $reach + 0.1}] [expr {$s * 1.3}] \
                 [expr {$xc + $reach - 0.1}] [expr {$s * 2.1}]
         }
-        device cap_cmim x$plate$k $xc $ycap w $side l $side
+        device cap_cmim x$plate$k $xc $ycap w $side l [lindex $plate_length $k]
         rect metal6 [expr {$xc - $side / 2.0 + 0.8}] $ycap [expr {$xc + $side / 2.0 - 0.8}] \
             [expr {$s * ([lindex $rail_y 0] + 0.5)}]
 

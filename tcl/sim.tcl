@@ -14,6 +14,12 @@ namespace eval sim {
     variable step [expr {1.0 / 1575.42e6 / 20}]
     variable max_step [expr {1.0 / 1575.42e6 / 40}]     ;# 15.9 ps, under the 16 ps rule
 
+    # STEADY-STATE WINDOW
+    # Chain transients start from the enabled operating point and settle for 50 ns. One IF
+    # period is then coherent at RF, LO, IF and the sum product, so it is the DFT window.
+    variable settle 50e-9
+    variable window [expr {385 * 20}]                   ;# samples in one IF period
+
     variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
 }
 
@@ -141,6 +147,39 @@ proc sim::tail {data column n} {
     set times [dict get $data time]
     if {[llength $values] < $n} { error "only [llength $values] samples of $column, need $n" }
     return [list [lrange $times end-[expr {$n - 1}] end] [lrange $values end-[expr {$n - 1}] end]]
+}
+
+# CHAIN TRANSIENT
+# Control lines of one chain transient that writes v(rf) and the IF difference vif, with
+# any further saves, let definitions and columns, to file.
+proc sim::chain_control {file {saves {}} {lets {}} {columns {}}} {
+    variable step
+    variable max_step
+    variable settle
+    variable t_if
+    set control [list "save v(rf) v(ifp) v(ifn) [join $saves]" \
+        "tran $step [expr {$settle + $t_if}] 0 $max_step" \
+        "linearize" \
+        "let vif = v(ifp)-v(ifn)"]
+    foreach definition $lets {
+        lappend control "let $definition"
+    }
+    lappend control "wrdata $file v(rf) vif [join $columns]" "rusage totalcputime"
+    return $control
+}
+
+# Conversion gain over the last IF period of a chain transient, from the available source
+# voltage (half the open-circuit v(rf)), so that a poor input match costs gain here as it
+# does in the system.
+proc sim::chain_gain {data} {
+    variable window
+    variable f_rf
+    variable f_if
+    lassign [tail $data v(rf) $window] times source
+    lassign [tail $data vif $window] times output
+    set source_amplitude [lindex [measure::tone $times $source $f_rf] 0]
+    set if_amplitude [lindex [measure::tone $times $output $f_if] 0]
+    return [measure::gain_db $if_amplitude [expr {$source_amplitude / 2.0}]]
 }
 
 # Run time that ngspice reports for a single-threaded run, from its log.

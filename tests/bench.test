@@ -42,6 +42,58 @@ test tail-3 {missing column fails} -body {
     sim::tail [dict create time {0 1} v(x) {5 6}] v(y) 1
 } -returnCodes error -result {no column v(y)}
 
+# SIM::CHAIN_GAIN
+
+# A chain record: settling samples, then one IF period of an RF tone of open-circuit
+# amplitude rf and an IF tone of amplitude if, or the IF record shifted by shift samples.
+proc chain_record {rf if {settle 40} {shift 0}} {
+    set step [expr {$sim::t_if / $sim::window}]
+    set pi [expr {acos(-1)}]
+    set times {}
+    set source {}
+    set output {}
+    for {set i 0} {$i < $settle + $sim::window} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        lappend source [expr {$rf * sin(2 * $pi * $sim::f_rf * $t)}]
+        lappend output [expr {$if * cos(2 * $pi * $sim::f_if * ($t + $shift * $step))}]
+    }
+    return [dict create time $times v(rf) $source vif $output]
+}
+
+test chain_gain-1 {gain is against half the open-circuit source} -body {
+    format %.3f [sim::chain_gain [chain_record 2e-3 10e-3]]
+} -result 20.000
+
+test chain_gain-2 {a factor of 2 in the IF amplitude is 6 dB} -body {
+    format %.3f [expr {[sim::chain_gain [chain_record 2e-3 20e-3]] - [sim::chain_gain [chain_record 2e-3 10e-3]]}]
+} -result 6.021
+
+test chain_gain-3 {settling samples before the window are left out} -body {
+    set data [chain_record 2e-3 10e-3 40]
+    set values [dict get $data vif]
+    for {set i 0} {$i < 40} {incr i} { lset values $i 1.0 }
+    dict set data vif $values
+    format %.3f [sim::chain_gain $data]
+} -result 20.000
+
+test chain_gain-4 {a record shorter than one IF period fails} -body {
+    set data [chain_record 2e-3 10e-3 0]
+    dict set data vif [lrange [dict get $data vif] 1 end]
+    sim::chain_gain $data
+} -returnCodes error -match glob -result {only * samples of vif*}
+
+test chain_gain-5 {a record without the IF difference fails} -body {
+    sim::chain_gain [dict remove [chain_record 2e-3 10e-3] vif]
+} -returnCodes error -result {no column vif}
+
+# SIM::CHAIN_CONTROL
+
+test chain_control-1 {one settling time and one IF period, with further columns} -body {
+    set control [sim::chain_control chain.dat {i(vsupply)} {{idd = -i(vsupply)}} {idd}]
+    list [lindex $control 1] [lindex $control end-1]
+} -result [list "tran $sim::step [expr {50e-9 + $sim::t_if}] 0 $sim::max_step" "wrdata chain.dat v(rf) vif idd"]
+
 # SIM::SECONDS
 
 test seconds-1 {run time is read from the log} -body {

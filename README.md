@@ -85,9 +85,9 @@ The LO common-mode window under LO drive, over which the RF pair and the tail ke
 
 ## Measurement
 
-Gain is the DFT at 4.092 MHz of v(ifp) - v(ifn) over half the DFT at 1575.42 MHz of the source's open-circuit voltage, both over the last two of three IF periods (one IF period is exactly 385 RF and 384 LO periods). The source is 2 mV open circuit, so a matched pin sees 1 mV. The gain is referred to the available source voltage and not to the pin, so that a poor input match costs gain as it does in the system (review finding R9). The conv benches also print `gain_pin_db`, referred to the pin voltage.
+Gain is the DFT at 4.092 MHz of v(ifp) - v(ifn) over half the DFT at 1575.42 MHz of the source's open-circuit voltage, both over one IF period after 50 ns of settling (one IF period is exactly 385 RF and 384 LO periods, so it is coherent at RF, LO, IF and the sum product). The source is 2 mV open circuit, so a matched pin sees 1 mV. The gain is referred to the available source voltage and not to the pin, so that a poor input match costs gain as it does in the system (review finding R9). The conv benches also print `gain_pin_db`, referred to the pin voltage.
 
-The noise figure is taken with the source resistor noiseless, so that .noise returns only the noise the circuit adds, and the source noise is set at 290 K. Wake-up follows the sliding-window method of the review table, with the final gain from a steady transient of 50 ns and two IF periods, and the wake benches also print the supply current with en low, averaged over 96 LO periods before en rises. The mixer's headroom under LO drive (`mixer_lo`) takes Vds from the node voltages over one IF period and Vdsat from the operating point just before it, because the kit's OSDI device quantities keep their operating-point values in a transient. `mixer_op` leaves out the mode switch, which works in the linear region, and in high gain the low-power reference diode that it cuts off, and prints what it left out. Measurement procedures are in `tcl/measure.tcl` with tcltest cases under `tests/`.
+The noise figure is taken with the source resistor noiseless, so that .noise returns only the noise the circuit adds, and the source noise is set at 290 K. Wake-up follows the sliding-window method of the review table, with the final gain from a steady transient of 50 ns and one IF period, and a run from power-down that ends 0.85 us after en, and the wake benches also print the supply current with en low, averaged over 96 LO periods before en rises. The mixer's headroom under LO drive (`mixer_lo`) takes Vds from the node voltages over one IF period and Vdsat from the operating point just before it, because the kit's OSDI device quantities keep their operating-point values in a transient. `mixer_op` leaves out the mode switch, which works in the linear region, and in high gain the low-power reference diode that it cuts off, and prints what it left out. Measurement procedures are in `tcl/measure.tcl` with tcltest cases under `tests/`.
 
 ## Model
 
@@ -112,7 +112,7 @@ The `model` bench (`bench/model.tcl`) writes that file at each corner from block
 - Gm per mode from a chain transient at code 0 or 15, whichever lies further from the tuned code, less the balun's AC gain there at 1575.42 MHz;
 - and, as the reference, a chain transient at the tuned code per mode, so the model is judged at a code that it was not fitted on.
 
-The chain transients use the gain definition of the conv benches over two IF periods after 50 ns of settling. At tt the gain over the same window moved by under 0.001 dB between a start 30 ns and one IF period after the operating point. The four transients run two at a time, one ngspice thread each. The bench then runs the model in Icarus (`bench/model_drive.sv`) at the tuned codes and prints `gain_error_db`, the larger of the two modes' differences, with the model's own gains, centre frequencies and wake-up delay. `model_agreement` holds it to 1 dB, and the own row `model_gain_lp` holds the model's low-power gain at tt to the specification's 12 dB; it is the row of the mixer-load fault.
+The chain transients use the gain definition of the conv benches, one IF period after 50 ns of settling. The four transients run two at a time, one ngspice thread each. The bench then runs the model in Icarus (`bench/model_drive.sv`) at the tuned codes and prints `gain_error_db`, the larger of the two modes' differences, with the model's own gains, centre frequencies and wake-up delay. `model_agreement` holds it to 1 dB, and the own row `model_gain_lp` holds the model's low-power gain at tt to the specification's 12 dB; it is the row of the mixer-load fault.
 
 `tests/model/siemix_tb.sv` is the self-checking testbench, run by `make test` and `make model` (26 cases, with a reset test that fails on any unknown output from time zero). `tcl/model.tcl` writes and reads the parameter file and drives Icarus, with tcltest cases in `tests/model.test`.
 
@@ -173,11 +173,11 @@ The times are the elapsed times of each bench's runs in the clean-clone run of c
 | ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 150 to 177 s |
 | bank | siemix_bank | 16 AC sweeps | 95 to 105 s |
 
-CI therefore misses the architecture's 30 minutes on 8 cores (R16), and that miss stands in `signoff/pending`. The machine ran slower than when the first extracted runs were timed: the same conv bench took 175 to 276 s in the clean-clone run of commit 9b9bf65 and 339 to 384 s here, and one conv chain transient took 152 s alone. An earlier run that started the block configurations and the model's four chain transients beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` now keeps the main configuration alone.
+CI therefore missed the architecture's 30 minutes on 8 cores (R16), and that miss stands in `signoff/pending`. Since that run the chain transients of conv, wake and model read one IF period after 50 ns of settling, and the run from power-down ends 0.85 us after en. In the wake runs of 0eb2476 a one-period window 15 ns after the enabled operating point read within 0.001 dB of the two-period figure at all four corners, and the gain after en settled to within 0.02 dB of its final value by 0.65 us, so the settling test keeps its last four windows. The wake_lp bench at ss_cold then took 553 s on an otherwise idle machine (`make post`), for 0.428 us of wake-up as before. The machine ran slower than when the first extracted runs were timed: the same conv bench took 175 to 276 s in the clean-clone run of commit 9b9bf65 and 339 to 384 s here, and one conv chain transient took 152 s alone. An earlier run that started the block configurations and the model's four chain transients beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` now keeps the main configuration alone.
 
 ## Tune records
 
-`make tune` ran at commit 500a763, whose bank and balun are those of the sign-off run, and wrote 16 records (`doc/tune_*.md`). Every corner and crossing keeps at least two codes of room at each end, the range is 246 to 249 MHz against the architecture's 240 MHz, and the tuned centre lies within 8.4 MHz of 1575.42 MHz. The largest step, between codes 0 and 1, is 20.45 to 21.77 MHz against the architecture's 20 MHz, so it is missed in every record. With equal capacitance steps a range of 240 MHz from about 1680 MHz already gives a first step of 20.2 MHz, so only unequal section weights could meet both figures. That miss stands in `signoff/pending`.
+`make tune` ran on the working tree of commit 9630d46 with the bank's present section weights, just before they were committed, and wrote 16 records (`doc/tune_*.md`). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end. The range is 240.20 MHz (ss_cold, low power) to 243.01 MHz against the architecture's 240 MHz, the largest step is 19.73 to 19.99 MHz (ff_hot_wcs, low power) against its 20 MHz, and the tuned centre lies within 8.6 MHz of 1575.42 MHz. Both figures are met with little to spare, and `doc/failure_bank_step.md` shows why a 4-bit binary bank over these corners cannot give much more. The bank configuration holds the range and the largest step at tt, ss_hot and ff_cold in high gain.
 
 ## Crossings
 
@@ -191,7 +191,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds two items: the largest bank step of the architecture (see Tune records) and the CI time (see Benches).
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds one item, the CI time (see Benches).
 
 After the sign-off run of 0eb2476 the wake benches were run at the ff_hot_wcs crossing, where the supply current with en low read 1.009 uA against the own 1 uA row. The mixer supply header leaked there, and it is now drawn at 0.18 um instead of 0.13 um, which gives 0.63 uA at that crossing and costs 4.7 mV of extra header drop (`doc/failure_powerdown_crossing.md`). The figures of the Results section predate that change, which moved the mixer's headroom at balance by at most 4.3 mV (43.6 to 39.3 mV at ss_hot in high gain, from `signoff sim` of `mixer_op`). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
