@@ -64,7 +64,7 @@ set if_amplitude [lindex [measure::tone $times $output $sim::f_if] 0]
 set idd [expr {[tcl::mathop::+ {*}$supply] / [llength $supply]}]
 
 puts "code = $code"
-puts [format "gain_db = %.3f" [measure::gain_db $if_amplitude [expr {$source_amplitude / 2}]]]
+puts [format "gain_db = %.3f" [sim::chain_gain $data]]
 puts [format "gain_pin_db = %.3f" [measure::gain_db $if_amplitude $pin_amplitude]]
 puts [format "idd_ma = %.4f" [expr {$idd * 1e3}]]
 puts [format "ngspice run time %.1f s" $seconds]

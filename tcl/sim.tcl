@@ -18,7 +18,7 @@ namespace eval sim {
     # Chain transients start from the enabled operating point and settle for 50 ns. One IF
     # period is then coherent at RF, LO, IF and the sum product, so it is the DFT window.
     variable settle 50e-9
-    variable window [expr {385 * 20}]                   ;# samples in one IF period
+    variable window [expr {385 * $per_rf}]              ;# samples in one IF period
 
     variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
 }
