@@ -177,7 +177,7 @@ CI therefore missed the architecture's 30 minutes on 8 cores (R16), and that mis
 
 ## Tune records
 
-`make tune` ran on the working tree of commit 9630d46 with the bank's present section weights, just before they were committed, and wrote 16 records (`doc/tune_*.md`). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end. The range is 240.20 MHz (ss_cold, low power) to 243.01 MHz against the architecture's 240 MHz, the largest step is 19.73 to 19.99 MHz (ff_hot_wcs, low power) against its 20 MHz, and the tuned centre lies within 8.6 MHz of 1575.42 MHz. Both figures are met with little to spare, and `doc/failure_bank_step.md` shows why a 4-bit binary bank over these corners cannot give much more. The bank configuration holds the range and the largest step at tt, ss_hot and ff_cold in high gain.
+`make tune` ran on the working tree of commit 9630d46 with the bank's present section weights, just before they were committed, and wrote 16 records (`doc/tune_*.md`). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end. The range is 240.20 MHz (ss_cold, low power) to 243.01 MHz against the architecture's 240 MHz, the largest step is 19.73 to 19.99 MHz (ff_hot_wcs, low power) against its 20 MHz, and the tuned centre lies within 8.6 MHz of 1575.42 MHz. Both figures are met with little to spare, and `doc/failure_bank_step.md` shows why a 4-bit binary bank over these corners cannot give much more. The main configuration holds the largest step on the whole extracted core at the four locked corners in high gain. The bank configuration holds the range. It simulates the balun and mixer from their schematics, which raise the band, so there the steps read 20.07 to 20.16 MHz (clean-clone run of d351245).
 
 ## Crossings
 

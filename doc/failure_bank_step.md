@@ -19,3 +19,5 @@ The section plates were sized on the extracted bank so that the steps into codes
 | 3 | 7.14 by 7.13, 9.56 by 9.55, 13.02 by 13.01, 18.10 | 19.99 MHz (ff_hot_wcs, low power) | 240.20 MHz (ss_cold, low power) |
 
 The third attempt meets both figures in all 16 records, with 0.01 MHz and 0.2 MHz to spare. The calibrated model puts the best joint point of a 4-bit binary bank over these corners near 20.0 MHz with 240.3 MHz of range, so no sizing gives real margin on both. With ideal pull resistors the model gains only about 1.7 MHz of range. A plate trim of 0.01 um moves the largest step by about 0.05 MHz, which is why the third attempt trims one plate edge rather than both.
+
+The first clean-clone run of this bank held the step in the bank configuration and failed there, with 20.07 to 20.16 MHz (commit d351245). That configuration simulates the balun and the mixer from their schematics, which carry less capacitance than their drawn cells, so the band sits higher and every step is larger. The row now sits in the main configuration, which simulates the whole extracted core.
