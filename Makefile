@@ -31,7 +31,7 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim post tune layout drc lvs pex pictures crossings model datasheet test check-args
+.PHONY: sim post tune layout drc lvs pex pictures crossings window model datasheet test check-args
 
 sim: check-args
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) --schematic $(if $(CODE),--at code=$(CODE))
@@ -85,6 +85,11 @@ pictures: layout
 crossings: pex
 	tclsh tcl/crossings.tcl schematic
 	tclsh tcl/crossings.tcl extracted
+	tclsh tcl/window.tcl
+
+# The LO common-mode window at every corner and crossing, on the extracted core
+window: pex
+	tclsh tcl/window.tcl
 
 # MODEL
 # The model bench at tt, then the model's self-checking testbench in Icarus

@@ -178,16 +178,14 @@ proc cascade::main {} {
         }
     }
     set dir $env(SIGNOFF_DIR)
-    set vlo 0.95
-    if {[info exists env(SIGNOFF_VLO)] && $env(SIGNOFF_VLO) ne ""} {
-        set vlo [measure::Number vlo $env(SIGNOFF_VLO)]
-    }
+    set parameters [sim::parameters {vlo code}]
+    set vlo [sim::lo_common_mode $parameters]
     set loamp 0.3                   ;# LO peak of the fixture, each side
     set code 9
-    if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
-        set value [measure::Number code $env(SIGNOFF_CODE)]
+    if {[dict exists $parameters code]} {
+        set value [measure::Number code [dict get $parameters code]]
         if {$value != round($value) || $value < 0 || $value > 15} {
-            error "code $env(SIGNOFF_CODE) is not a whole number from 0 to 15"
+            error "code [dict get $parameters code] is not a whole number from 0 to 15"
         }
         set code [expr {int(round($value))}]
     }

@@ -17,26 +17,31 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set dir $env(SIGNOFF_DIR)
+if {[catch {sim::parameters {code vlo}} parameters]} {
+    puts stderr "conv: $parameters"
+    exit 2
+}
+set vlo [sim::lo_common_mode $parameters]
 set rf_amplitude 2e-3   ;# open-circuit, so 1 mV reaches a matched pin
 
 proc deck {title code control} {
-    global hgmode rf_amplitude
+    global hgmode rf_amplitude vlo
     return [sim::chip_deck $title \
-        [list code=$code hgmode=$hgmode rfamp=$rf_amplitude rfac=1 enstart=1 ten=0] $control]
+        [list code=$code hgmode=$hgmode rfamp=$rf_amplitude rfac=1 enstart=1 ten=0 vlo=$vlo] $control]
 }
 
 # TRIM SEARCH
-if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
-    set code [expr {int(round($env(SIGNOFF_CODE)))}]
-    if {$code < 0 || $code > 15} {
-        puts stderr "code $env(SIGNOFF_CODE) is outside 0 to 15"
+if {[dict exists $parameters code]} {
+    set code [dict get $parameters code]
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        puts stderr "code $code is not a whole number from 0 to 15"
         exit 2
     }
     puts "code forced to $code, no trim search"
     set seconds 0.0
 } else {
     lassign [sim::trim_search $dir "conv $mode trim search" \
-        [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0]] responses seconds
+        [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0 vlo=$vlo]] responses seconds
     set codes {}
     set centres {}
     dict for {c response} $responses {

@@ -4,7 +4,7 @@ vground vss 0 0
 iref 0 iref 4u
 
 * LO, 300 MV PEAK EACH SIDE FROM 50 OHM
-.param vlo=0.95 loamp=0.3
+.param vlo=0.93 loamp=0.3
 vlop lo_p 0 dc {vlo} sin({vlo} {loamp} 1571.328e6 0 0 0)
 rlop lo_p lop 50
 vlon lo_n 0 dc {vlo} sin({vlo} {loamp} 1571.328e6 0 0 180)

@@ -8,10 +8,11 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 2
 }
 set dir $env(SIGNOFF_DIR)
-set vlo 0.95
-if {[info exists env(SIGNOFF_VLO)] && $env(SIGNOFF_VLO) ne ""} {
-    set vlo [measure::Number vlo $env(SIGNOFF_VLO)]
+if {[catch {sim::parameters {vlo}} parameters]} {
+    puts stderr "mixer_lo: $parameters"
+    exit 2
 }
+set vlo [sim::lo_common_mode $parameters]
 
 # The operating point starts the LO at its common mode, so the IF settles within a few
 # IF-pole time constants; the window is one IF period, 384 whole LO periods.

@@ -1,4 +1,5 @@
-# Mixer headroom at the operating point, LO at its common mode, in both modes.
+# Mixer headroom in both modes: every device at balance with the LO at its common mode,
+# then the RF pair and tail over 16 LO periods of LO drive with no RF.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl sim.tcl]
@@ -8,6 +9,11 @@ if {![info exists env(SIGNOFF_DIR)]} {
     exit 2
 }
 set dir $env(SIGNOFF_DIR)
+if {[catch {sim::parameters {vlo}} parameters]} {
+    puts stderr "mixer_op: $parameters"
+    exit 2
+}
+set vlo [sim::lo_common_mode $parameters]
 
 # DEVICES
 # Shorted dummies of the drawn quad and pair carry no current and are left out. So are
@@ -45,8 +51,17 @@ foreach device $devices {
         dict lappend checked hg $device
     }
 }
+set groups [sim::mixer_devices]
 
-set control {}
+# DECK
+# The operating point starts the LO at its common mode, so after 25 ns the IF pole has
+# settled and the window holds 16 whole LO periods. Device quantities of the kit's OSDI
+# MOS keep their operating-point values in a transient, so under drive Vds comes from the
+# node voltages and Vdsat from the operating point; the RF pair and tail gates carry only
+# DC, so their Vdsat does not move.
+set settle 25e-9
+set stop [expr {$settle + 16.0 / $sim::f_lo}]
+set control [list "save v(xdut.xmixer.drainp) v(xdut.xmixer.drainn) v(xdut.xmixer.tail)"]
 foreach {mode level} {hg 1 lp 0} {
     lappend control "alterparam hgmode=$level" "reset" "op"
     foreach device [dict get $checked $mode] {
@@ -56,21 +71,34 @@ foreach {mode level} {hg 1 lp 0} {
     lappend control \
         "let cm = (v(ifp) + v(ifn)) / 2" \
         "let switch_vds = v(ifp) - v(xdut.xmixer.drainp)" \
-        "echo node $mode \$&cm \$&switch_vds"
+        "echo node $mode \$&cm \$&switch_vds" \
+        "tran $sim::step $stop $settle $sim::max_step" \
+        "let vds_rfp = v(xdut.xmixer.drainp) - v(xdut.xmixer.tail)" \
+        "let vds_rfn = v(xdut.xmixer.drainn) - v(xdut.xmixer.tail)" \
+        "let vds_tail = v(xdut.xmixer.tail)" \
+        "wrdata drive_$mode.dat vds_rfp vds_rfn vds_tail"
 }
 lappend control "rusage totalcputime"
-sim::write [file join $dir mixer_op.sp] [sim::chip_deck "mixer headroom at balance" \
-    {code=9 hgmode=1 rfamp=0 rfac=0 enstart=1 ten=0} [join $control \n]]
+sim::write [file join $dir mixer_op.sp] [sim::chip_deck "mixer headroom at balance and under LO drive" \
+    [list code=9 hgmode=1 rfamp=0 rfac=0 enstart=1 ten=0 vlo=$vlo] [join $control \n]]
 set log [sim::run $dir mixer_op.sp]
 
 # FIGURES
+puts [format "LO common mode %.3f V" $vlo]
 foreach mode {hg lp} {
     set pairs {}
+    set vdsat [dict create]
+    set nets [dict create]
+    foreach device [dict get $checked $mode] {
+        dict set nets [lindex $device 0] [lrange [lindex $device 2] 0 2]
+    }
     foreach line [split $log \n] {
-        if {[regexp "^device $mode (\\S+) (\\S+) (\\S+)\\s*\$" $line -> name vds vdsat]} {
-            set margin [measure::saturation_margin [list [list $vds $vdsat]]]
-            puts [format "%s %s vds %.4f vdsat %.4f margin %.1f mV" $mode $name $vds $vdsat [expr {1e3 * $margin}]]
-            lappend pairs [list $vds $vdsat]
+        if {[regexp "^device $mode (\\S+) (\\S+) (\\S+)\\s*\$" $line -> name vds value]} {
+            set margin [measure::saturation_margin [list [list $vds $value]]]
+            puts [format "%s %s (%s) vds %.4f vdsat %.4f margin %.1f mV" $mode $name \
+                [join [dict get $nets $name]] $vds $value [expr {1e3 * $margin}]]
+            lappend pairs [list $vds $value]
+            dict set vdsat $name [measure::Number vdsat $value]
         } elseif {[regexp "^node $mode (\\S+) (\\S+)\\s*\$" $line -> cm switch_vds]} {
             set node [list $cm $switch_vds]
         }
@@ -79,7 +107,32 @@ foreach mode {hg lp} {
         puts stderr "the log of mixer_op.sp lacks device or node lines for $mode"
         exit 1
     }
+
+    # under LO drive, from the samples after the settling time
+    set data [measure::read_wrdata [file join $dir drive_$mode.dat]]
+    set times [dict get $data time]
+    set first [lsearch -bisect -real $times [expr {$settle - 1e-15}]]
+    set columns [dict create rf_pair {vds_rfp vds_rfn} tail {vds_tail}]
+    set drive {}
+    dict for {group names} $columns {
+        set group_devices {}
+        foreach column $names {
+            set vds [lrange [dict get $data $column] [expr {$first + 1}] end]
+            if {[llength $vds] < 16} {
+                puts stderr "only [llength $vds] samples of $column under LO drive"
+                exit 1
+            }
+            foreach name [dict get $groups $group] {
+                lappend group_devices [list $vds [lrepeat [llength $vds] [dict get $vdsat $name]]]
+            }
+        }
+        set margin [measure::saturation_margin $group_devices]
+        puts [format "%s %s under LO drive, smallest Vds minus Vdsat %.1f mV" $mode $group [expr {1e3 * $margin}]]
+        lappend drive $margin
+    }
+
     puts [format "margin_min_%s_mv = %.3f" $mode [expr {1e3 * [measure::saturation_margin $pairs]}]]
+    puts [format "drive_margin_%s_mv = %.3f" $mode [expr {1e3 * [measure::worst $drive min]}]]
     puts [format "if_cm_%s_v = %.4f" $mode [lindex $node 0]]
     puts [format "switch_vds_%s_v = %.4f" $mode [lindex $node 1]]
     unset node

@@ -12,12 +12,17 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set dir $env(SIGNOFF_DIR)
+if {[catch {sim::parameters {vlo}} parameters]} {
+    puts stderr "model: $parameters"
+    exit 2
+}
+set vlo [sim::lo_common_mode $parameters]
 set rf_amplitude 2e-3   ;# open-circuit, as in the conv benches
 set modes {hg 1 lp 0}
 
 proc params {hgmode} {
-    global rf_amplitude
-    return [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0]
+    global rf_amplitude vlo
+    return [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0 vlo=$vlo]
 }
 
 # BALUN AC OVER THE 16 CODES
@@ -68,7 +73,7 @@ foreach {mode hgmode} $modes {
     set control [list "save [join $saves]" "tran 1n $wake_stop 0 1n" "linearize" \
         "wrdata wake_$mode.dat [join $saves]" "rusage totalcputime"]
     sim::write [file join $dir wake_$mode.sp] [sim::chip_deck "model $mode bias wake-up" \
-        [list code=0 hgmode=$hgmode rfamp=0 rfac=0 enstart=0 ten=50n loamp=0] [join $control \n]]
+        [list code=0 hgmode=$hgmode rfamp=0 rfac=0 enstart=0 ten=50n loamp=0 vlo=$vlo] [join $control \n]]
     sim::run $dir wake_$mode.sp
     set data [measure::read_wrdata [file join $dir wake_$mode.dat]]
     set times [dict get $data time]

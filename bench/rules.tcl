@@ -1,6 +1,12 @@
 # Own measurement of LU.b and the wide-metal spacing rules on the drawn cells.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tcl measure.tcl]
+source [file join $root tcl sim.tcl]
+if {[catch {sim::parameters {}} message]} {
+    puts stderr "layout_rules: $message"
+    exit 2
+}
 
 set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set totals [dict create]

@@ -15,11 +15,16 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set hgmode [expr {$mode eq "hg" ? 1 : 0}]
+if {[catch {sim::parameters {vlo}} parameters]} {
+    puts stderr "tune: $parameters"
+    exit 2
+}
+set vlo [sim::lo_common_mode $parameters]
 
 # TRIM SEARCH
 if {[catch {
     sim::trim_search $env(SIGNOFF_DIR) "tune $mode trim search" \
-        [list hgmode=$hgmode rfamp=0 enstart=1 ten=0]
+        [list hgmode=$hgmode rfamp=0 enstart=1 ten=0 vlo=$vlo]
 } result]} {
     puts stderr "trim search failed: $result"
     exit 1

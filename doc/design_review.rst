@@ -12,7 +12,12 @@ sign-off run on the extracted core. Its first fix, with an 8-times low-power
 bleed, was read by a reviewer who had only the specification, the plan and the
 change, and who worked its headroom, power-down, mode switching and layout
 through by hand and with operating points. The reading found the two faults
-now listed under R17 and the 12-times bleed answers both.
+now listed under R17 and the 12-times bleed answers both. Findings R18 to R27
+came from a review of the signed-off core, which ran 30 mismatch samples of the
+mixer's operating point on the extracted core and conv at three LO common
+modes, and from a reading of the revised plan. R18, R19, R23, R24 and R25 are
+entered below with their fixes; R20 to R22, R26 and R27 belong to later work
+and are entered when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +211,61 @@ now listed under R17 and the 12-times bleed answers both.
      - Own rows ``mixer_gain_lp`` and ``lo_margin_lp`` in the mixer's
        configuration at tt, ss_hot, ff_cold and ff_hot_wcs, and its headroom
        rows of ``mixer_op`` at ff_hot_wcs.
+   * - R18
+     - 30 mismatch samples of ``mixer_op`` on the extracted core missed the
+       headroom rows in about a third of the samples: 0.234 V of low-power
+       switch Vds and -13.4 mV of high-gain margin at ff_hot_wcs, -19.5 mV at
+       ss_hot on the bleed stack's RF copy. The load current is the tail less
+       a bleed three times larger, each from its own two-finger copy.
+     - major
+     - The bleed stack and the bias block's tail replica are 1/16 copies of
+       the tail stack and the PMOS reference 12.8 um, about 2% of current
+       sigma each. Short wide PMOS (L 0.3 um) keep the RF copy 100 mV beyond
+       Vdsat at ss_hot. The low-power bleed is half of each side current.
+     - Own rows with 30 samples at ss_hot and ff_hot_wcs in both modes in the
+       mixer's configuration: margin at balance and under LO drive, switch
+       Vds, IF common mode.
+   * - R19
+     - At ff_hot_wcs the high-gain gain fell from 29.65 to 27.17 dB between
+       LO common modes of 0.90 and 1.00 V, the stated 0.95 V lay about 20 mV
+       under the top of the window, and the command benches ignored
+       ``--at vlo=``.
+     - major
+     - Every bench takes the LO common mode from the fixture's ``.param vlo``
+       or from ``SIGNOFF_VLO``, and a command bench stops on a parameter it
+       does not use. The window was measured at both edges at every corner
+       and crossing on the extracted core, and the stated value moved to the
+       centre of the window common to all of them.
+     - ``doc/lo_window.md`` (``make window``); tcltests ``parameters-*``,
+       ``bench_parameters-1`` and ``lo_common_mode-*``.
+   * - R23
+     - The tail's Vds is vrf less the RF pair's Vgs, and vrf came from one
+       0.25/0.13 um diode with 22 mV of threshold sigma against 33 mV of
+       nominal tail margin at ff_hot_wcs.
+     - major
+     - Four such diodes (11 mV of sigma), with 62.5 uA in high gain to lift
+       vrf by about 26 mV, so the tail keeps 64 mV at ff_hot_wcs. Low power
+       keeps 40 uA.
+     - The 30-sample margin rows of R18.
+   * - R24
+     - Mismatch samples of a full ``mixer_lo`` run (about 6 minutes each)
+       and gain rows at new offsets would have taken CI to about 240 CPU
+       minutes.
+     - major
+     - ``mixer_op`` takes each sample at balance and over 16 LO periods after
+       25 ns of LO drive with no RF, and the window rows sit in the mixer's
+       configuration alone.
+     - The mixer's configuration ran in 4.3 minutes on 8 cores (33 CPU
+       minutes), with 16 to 28 s a ``mixer_op`` run; the README's bench
+       table.
+   * - R25
+     - Conversion gain stays 8 to 10 dB above its rows through both window
+       edges, so gain rows at the stated LO common mode plus and minus 50 mV
+       could not fail.
+     - major
+     - The rows hold the figures that set the edges: the RF pair and tail
+       margins under drive at ss_cold and ss_hot 50 mV low, the switch Vds
+       and IF common mode at ff_hot_wcs 50 mV high.
+     - Own ``window_*`` rows in the mixer's configuration, and tcltest
+       ``lo_common_mode-4``, which keeps their levels 50 mV from the stated
+       value.

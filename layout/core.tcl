@@ -551,14 +551,15 @@ proc siemix_bank::draw {} {
 namespace eval siemix_mixer {
     variable half_width 54.0
     variable top_y 83.0
+    variable vdd_y {51.3 52.9}      ;# vdd rail over the well tie
 
     # row centres, on the diffusion
-    variable stack_tail_y 16.5
+    variable stack_tail_y {13.3 16.5}
     variable stack_rf_y 20.0
     variable tail_y {26.2 29.4}
     variable rf_y 33.0
     variable quad_y {38.5 43.6}
-    variable bleed_y 48.8
+    variable bleed_y 49.4
 
     variable bias_pieces 20
     variable bias_length 18.73      ;# 20 pieces make the 400 um of one bias resistor
@@ -579,6 +580,7 @@ namespace eval siemix_mixer {
     variable spine_x 23.3           ;# gate spines between the bias resistors and the caps
     variable vss_x 22.0             ;# vss bars and substrate tie columns
     variable vtail_x 21.2
+    variable feed_x 1.7             ;# vrf and vtail lines beside the reference stack
     variable drain_x 1.0            ;# drainp and drainn bars
     variable if_x 3.5               ;# ifp and ifn risers
     variable lo_x {8.1 7.3}         ;# lop and lon bars at both ends of the quad
@@ -877,94 +879,140 @@ proc siemix_mixer::quad {} {
 proc siemix_mixer::bleed {} {
     variable bleed_y
     variable drain_x
+    variable vdd_y
+    variable half_width
     set y $bleed_y
+    set gate [expr {$y - 1.82}]
+    lassign $vdd_y rail_bottom rail_top
+    set rail [expr {$rail_bottom + 0.05}]
 
     # Gates are contacted from below only, so the source metal1 rises straight into the vdd rail.
+    # The generator counts these vdd columns as drains, and viadrn 0 keeps their metal2 away
+    # from the drainp and drainn columns.
     foreach side {-1 1} {
-        set centre [expr {$side * 13.5}]
-        device sg13_lv_pmos $centre [expr {$y - 0.095}] w 2 l 0.5 nf 24 conn_gates 1 topc 0 botc 1 \
-            viagate 0
+        set centre [expr {$side * 11.1}]
+        device sg13_lv_pmos $centre [expr {$y - 0.095}] w 3.2 l 0.3 nf 24 conn_gates 1 topc 0 botc 1 \
+            viagate 0 viadrn 0
         set j 0
-        foreach x [columns $centre 24 0.88] {
+        foreach x [columns $centre 24 0.68] {
             if {$j % 2} {
                 via 2 $x [expr {$y - 0.5}]
             } else {
-                rect metal1 [expr {$x - 0.13}] [expr {$y + 0.9}] [expr {$x + 0.13}] 50.95
+                rect metal1 [expr {$x - 0.13}] [expr {$y + 1.5}] [expr {$x + 0.13}] $rail
             }
             incr j
         }
     }
-    pair metal3 -23.28 [expr {$y - 0.85}] [expr {-$drain_x + 0.3}] [expr {$y - 0.15}]
+    pair metal3 -18.68 [expr {$y - 0.85}] [expr {-$drain_x + 0.3}] [expr {$y - 0.15}]
     via 3 [expr {-$drain_x}] [expr {$y - 0.5}]
     via 3 $drain_x [expr {$y - 0.5}]
 
-    # reference diode
-    device sg13_lv_pmos 0 [expr {$y - 0.095}] w 2 l 0.5 nf 1 topc 0 botc 1 viagate 0
-    rect metal1 0.31 [expr {$y + 0.9}] 0.57 50.95
-    rect metal1 -0.57 [expr {$y - 1.2}] -0.31 [expr {$y - 0.9}]
+    # Reference diodes between the bleed sources, in their finger size. One diffusion holds
+    # both diodes with the columns bleed_lp, bleed_mid, vdd, bleed_mid, vdd, bleed_mid and
+    # bleed_lp. The four xm_bleed_ref fingers and the two xm_bleed_ref_lp fingers then both
+    # centre on the cell axis.
+    device sg13_lv_pmos 0 [expr {$y - 0.095}] w 3.2 l 0.3 nf 6 conn_gates 1 topc 0 botc 1 viagate 0
+    set lp [expr {$y + 0.35}]
+    foreach x [columns 0 6 0.68] net {lp mid vdd mid vdd mid lp} {
+        switch $net {
+            lp {stack 2 4 $x $lp}
+            mid {rect metal1 [expr {$x - 0.13}] $gate [expr {$x + 0.13}] [expr {$y - 1.45}]}
+            vdd {rect metal1 [expr {$x - 0.13}] [expr {$y + 1.5}] [expr {$x + 0.13}] $rail}
+        }
+    }
 
     # The bleed_mid strip stays on metal1 because gate vias next to these full-length
     # drain vias break the metal2 spacing. The line from the reference stack lands below it.
-    set gate [expr {$y - 1.22}]
-    rect metal1 -24.06 [expr {$gate - 0.105}] 24.06 [expr {$gate + 0.105}]
+    rect metal1 -19.26 [expr {$gate - 0.105}] 19.26 [expr {$gate + 0.105}]
     rect metal1 -0.405 [expr {$gate - 0.9}] -0.105 $gate
     stack 1 5 -0.255 [expr {$gate - 0.73}]
 
-    # Low-power reference diode and its switch, right of the bleed. The diode's left
-    # column and gate are bleed_mid, its right column bleed_lp.
-    device sg13_lv_pmos 27.5 [expr {$y - 0.095}] w 2 l 0.5 nf 1 topc 0 botc 1 viagate 0
-    rect metal1 26.93 [expr {$gate + 0.1}] 27.19 [expr {$y - 0.9}]
-    device sg13_lv_pmos 31.0 [expr {$y - 0.095}] w 2 l 0.13 nf 1 topc 0 botc 1
-    rect metal1 24.0 [expr {$gate - 0.105}] 27.94 [expr {$gate + 0.105}]
-    foreach x {27.94 30.745} {
-        rect metal1 [expr {$x - 0.13}] [expr {$y + 0.85}] [expr {$x + 0.13}] [expr {$y + 1.5}]
+    # low-power switch beside bleedn, its gate in line with the bleed gates and hg
+    set switch_x 21.3
+    set switch_y [expr {$y - 0.6}]
+    device sg13_lv_pmos $switch_x [expr {$switch_y - 0.095}] w 2 l 0.13 nf 4 conn_gates 1 topc 0 botc 1
+    set j 0
+    foreach x [columns $switch_x 4 0.51] {
+        if {$j % 2} {
+            stack 2 4 $x $lp
+        } else {
+            rect metal1 [expr {$x - 0.13}] [expr {$switch_y + 0.9}] [expr {$x + 0.13}] $rail
+        }
+        incr j
     }
-    rect metal1 27.81 [expr {$y + 1.25}] 30.875 [expr {$y + 1.5}]
-    rect metal1 31.125 [expr {$y + 0.85}] 31.385 50.95
+
+    # The bleed_lp line crosses bleedn on metal4 above the vdd rail, which screens it from
+    # the drain columns and keeps the drainp and drainn loads equal.
+    set line [expr {($rail_bottom + $rail_top) / 2.0}]
+    foreach x [list -2.04 2.04 [expr {$switch_x - 0.51}] [expr {$switch_x + 0.51}]] {
+        rect metal4 [expr {$x - 0.15}] [expr {$lp - 0.15}] [expr {$x + 0.15}] [expr {$line + 0.15}]
+    }
+    rect metal4 -2.19 [expr {$line - 0.15}] [expr {$switch_x + 0.66}] [expr {$line + 0.15}]
 
     # hg runs on metal2 to the right edge
-    variable half_width
-    rect metal2 30.9 [expr {$gate - 0.145}] $half_width [expr {$gate + 0.115}]
+    rect metal2 [expr {$switch_x - 1.02}] [expr {$gate - 0.145}] $half_width [expr {$gate + 0.145}]
 
     # well and its tie under the vdd rail
-    rect nwell -32.5 47.0 32.5 52.9
-    tie nsd nsc -24.3 51.05 31.8 52.35
+    rect nwell -23.3 47.0 23.3 $rail_top
+    tie nsd nsc -22.8 [expr {$rail_bottom + 0.15}] 22.8 [expr {$rail_top - 0.3}]
 }
 
-# Reference stack of one RF finger over two tail fingers, between the bias resistors
+# Reference stack, a 1/16 copy of the tail stack with its finger sizes and orientation. Two
+# rows of four tail fingers sit under four RF fingers, between the bias resistors and below
+# the centre of the tail.
 proc siemix_mixer::reference {} {
     variable stack_tail_y
     variable stack_rf_y
     variable tail_y
     variable bleed_y
-    set y $stack_tail_y
-    device sg13_lv_nmos 0 [expr {$y + 0.095}] w 2 l 0.26 nf 2 conn_gates 1 topc 1 botc 0
-    pair metal1 0.51 1.0 0.77 [expr {$y - 0.9}]
-    rect metal2 -1.3 [expr {$y + 1.075}] -0.22 [expr {$y + 1.365}]
+    variable feed_x
+    lassign $stack_tail_y low high
 
+    # tail copy, vss on the outer and middle columns
+    foreach y $stack_tail_y {
+        device sg13_lv_nmos 0 [expr {$y + 0.095}] w 2 l 0.26 nf 4 conn_gates 1 topc 1 botc 0
+        foreach x [columns 0 4 0.64] {
+            via 2 $x $y
+        }
+        rect metal2 [expr {-$feed_x - 0.1}] [expr {$y + 1.075}] -0.86 [expr {$y + 1.365}]
+    }
+    foreach x {-1.28 0 1.28} {
+        rect metal3 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] [expr {$high + 0.15}]
+    }
+
+    # bleed_tail node up to the RF copy sources
+    foreach x {-0.64 0.64} {
+        rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$stack_rf_y - 0.55}]
+    }
     set y $stack_rf_y
-    device sg13_lv_nmos 0 [expr {$y + 0.095}] w 2.5 l 0.13 nf 1 topc 1 botc 0 viagate 0
+    device sg13_lv_nmos 0 [expr {$y + 0.095}] w 2.5 l 0.13 nf 4 conn_gates 1 topc 1 botc 0 viagate 0
+    foreach x {-1.02 0 1.02} {
+        via 2 $x [expr {$y - 0.75}]
+    }
+    rect metal3 -1.17 [expr {$y - 0.95}] 1.17 [expr {$y - 0.55}]
 
-    # bleed_tail node
-    via 2 0 [expr {$stack_tail_y + 0.4}]
-    rect metal3 -0.15 [expr {$stack_tail_y + 0.25}] 0.4 [expr {$y - 0.6}]
-    via 2 0.255 [expr {$y - 0.75}]
-
-    # bleed_mid rises on metal5 to the reference diode
+    # bleed_mid rises on metal5 to the reference diodes
     set mid [expr {$y + 0.75}]
-    via 2 -0.255 $mid
+    foreach x {-0.51 0.51} {
+        via 2 $x $mid
+    }
+    rect metal3 -0.66 [expr {$mid - 0.2}] 0.66 [expr {$mid + 0.2}]
     stack 3 5 -0.255 $mid
-    rect metal3 -0.455 [expr {$mid - 0.2}] -0.055 [expr {$mid + 0.2}]
-    rect metal5 -0.555 [expr {$mid - 0.3}] 0.045 [expr {$bleed_y - 1.65}]
+    rect metal5 -0.555 [expr {$mid - 0.3}] 0.045 [expr {$bleed_y - 2.25}]
 
     # vrf joins the inner bias ends over the gate contact
     rect metal1 -0.13 [expr {$y + 1.39}] 0.13 22.07
     rect metal1 -2.43 21.86 2.43 22.07
-    via 1 1.2 21.965
-    rect metal2 1.1 0 1.3 22.07
+    via 1 $feed_x 21.965
 
-    # vtail comes down from the first tail row
-    rect metal2 -1.3 0 -1.1 [expr {[lindex $tail_y 0] - 1.22 + 0.145}]
+    # vrf and vtail step out from their pins to pass the stack
+    set vtail_top [expr {[lindex $tail_y 0] - 1.22 + 0.145}]
+    pair metal2 1.1 0 1.3 1.85
+    foreach side {1 -1} top [list 22.07 $vtail_top] {
+        set x [expr {$side * $feed_x}]
+        rect metal2 [expr {$side * 1.1}] 1.55 [expr {$x + $side * 0.1}] 1.85
+        rect metal2 [expr {$x - 0.1}] 1.55 [expr {$x + 0.1}] $top
+    }
 }
 
 # RESISTORS AND CAPS
@@ -1039,6 +1087,7 @@ proc siemix_mixer::caps {} {
     variable if_x
     variable top_y
     variable half_width
+    variable vdd_y
 
     foreach side {-1 1} {
         device cap_cmim [expr {$side * $input_cap_x}] $input_cap_y w 28 l 28
@@ -1066,13 +1115,16 @@ proc siemix_mixer::caps {} {
     top_via $if_x 82.15
 
     # IF bottom plates down to the vdd rail
+    lassign $vdd_y rail_bottom rail_top
     foreach side {-1 1} {
         set x1 [expr {$side * $half_width}]
         set x2 [expr {$side * ($if_cap_x - 14.75)}]
-        rect metal5 $x1 50.9 $x2 [expr {$if_cap_y - 14.0}]
-        rect metal4 $x1 50.9 $x2 52.5
-        rect via3 [expr {$side * ($half_width - 0.5)}] 51.2 [expr {$side * ($if_cap_x - 14.25)}] 52.2
-        rect via4 [expr {$side * ($half_width - 0.5)}] 51.2 [expr {$side * ($if_cap_x - 14.25)}] 52.2
+        set cut1 [expr {$side * ($half_width - 0.5)}]
+        set cut2 [expr {$side * ($if_cap_x - 14.25)}]
+        rect metal5 $x1 $rail_bottom $x2 [expr {$if_cap_y - 14.0}]
+        rect metal4 $x1 $rail_bottom $x2 $rail_top
+        rect via3 $cut1 [expr {$rail_bottom + 0.3}] $cut2 [expr {$rail_top - 0.3}]
+        rect via4 $cut1 [expr {$rail_bottom + 0.3}] $cut2 [expr {$rail_top - 0.3}]
     }
 }
 
@@ -1082,12 +1134,14 @@ proc siemix_mixer::supplies {} {
     variable half_width
     variable vss_x
     variable tail_y
+    variable vdd_y
+    variable feed_x
 
     # vss: bottom rail, rail above the bias resistors and tie columns beside the NMOS rows
     tie psd psc -22.3 0.25 22.3 1.05
     rail -22.5 0 22.5 1.3 2.0 {-1.2 1.2}
     tie psd psc -22.3 23.45 22.3 24.35
-    rail -22.5 23.3 22.5 24.5 2.0 {-1.2 -0.255}
+    rail -22.5 23.3 22.5 24.5 2.0 [list -$feed_x -0.255]
     foreach side {-1 1} {
         set x1 [expr {$side * ($vss_x - 0.4)}]
         set x2 [expr {$side * ($vss_x + 0.4)}]
@@ -1102,11 +1156,14 @@ proc siemix_mixer::supplies {} {
     }
 
     # vdd rail over the well tie
-    rect metal1 -$half_width 50.9 $half_width 52.5
-    rect metal2 -$half_width 50.9 $half_width 52.5
-    rect metal3 -$half_width 50.9 $half_width 52.5
-    rect via1 [expr {-$half_width + 0.5}] 51.2 [expr {$half_width - 0.5}] 52.2
-    rect via2 [expr {-$half_width + 0.5}] 51.2 [expr {$half_width - 0.5}] 52.2
+    lassign $vdd_y rail_bottom rail_top
+    foreach layer {metal1 metal2 metal3} {
+        rect $layer -$half_width $rail_bottom $half_width $rail_top
+    }
+    foreach layer {via1 via2} {
+        rect $layer [expr {-$half_width + 0.5}] [expr {$rail_bottom + 0.3}] \
+            [expr {$half_width - 0.5}] [expr {$rail_top - 0.3}]
+    }
 }
 
 # CELL
@@ -1118,6 +1175,7 @@ proc siemix_mixer::draw {} {
     variable lo_y
     variable input_cap_x
     variable if_cap_x
+    variable vdd_y
 
     tail_rows
     rf_pair
@@ -1147,7 +1205,8 @@ proc siemix_mixer::draw {} {
     pin 7 vrf metal2 1.1 0 1.3 0.5
     pin 8 vtail metal2 -1.3 0 -1.1 0.5
     pin 9 hg metal2 [expr {$half_width - 1.0}] 47.435 $half_width 47.695
-    pin 10 vdd metal3 -$half_width 50.9 [expr {-$half_width + 1.0}] 52.5
+    lassign $vdd_y rail_bottom rail_top
+    pin 10 vdd metal3 -$half_width $rail_bottom [expr {-$half_width + 1.0}] $rail_top
     pin 11 vss metal1 -10.0 0 -8.0 1.3
 }
 

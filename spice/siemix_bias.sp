@@ -28,16 +28,23 @@ xmn_b1_rep b1_mid vb1 b1_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one M1 fing
 xr_b1_degen b1_source vss vss rsil w=2u l=19u b=0 ; 71 ohm
 
 * TAIL REPLICA
-xmp_tail_lp vtail pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1   ; 6.25 uA
-xmp_tail_hg tail_hg pgate vdd vdd sg13_lv_pmos w=3.125u l=0.5u ng=1 ; adds 6.25 uA
-xmp_tail_sw vtail hgb tail_hg vdd sg13_lv_pmos w=1u l=0.13u
-xmn_rf_rep vtail vrf rep_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1   ; one RF pair finger
-xmn_tail_rep rep_tail vtail vss vss sg13_lv_nmos w=4u l=0.26u ng=2   ; two tail fingers
+* Eight tail fingers under four RF fingers, 1/16 of the tail, for about 2% of current sigma
+xmp_tail_lp vtail pgate vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=4   ; 25 uA
+xmp_tail_hg tail_hg pgate vdd vdd sg13_lv_pmos w=12.5u l=0.5u ng=4 ; adds 25 uA
+xmp_tail_sw vtail hgb tail_hg vdd sg13_lv_pmos w=4u l=0.13u
+xmn_rf_rep vtail vrf rep_tail vss sg13_lv_nmos w=10u l=0.13u ng=4   ; four RF pair fingers
+xmn_tail_rep rep_tail vtail vss vss sg13_lv_nmos w=16u l=0.26u ng=8  ; eight tail fingers
 
 * RF GATE BIAS
-* A narrow diode at 50 uA/um sits about one tail Vdsat above the RF pair Vgs and tracks it over the corners.
-xmp_rf vrf pgate vdd vdd sg13_lv_pmos w=6.25u l=0.5u ng=3 ; 12.5 uA in both modes
-xmn_rf_diode vrf vrf vss vss sg13_lv_nmos w=0.25u l=0.13u
+* Narrow diodes at 62.5 uA/um sit about one tail Vdsat above the RF pair Vgs and track it
+* over the corners. Four of them bring the threshold sigma from 22 to 11 mV, and the high-gain
+* current lifts vrf so that the tail keeps 64 mV at ff_hot_wcs, more than 20 mV plus three
+* sigma. Low power needs less, because its tail Vdsat is lower, and the lower vrf gives the
+* RF pair the room instead.
+xmp_rf_lp vrf pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10    ; 40 uA
+xmp_rf_hg rf_hg pgate vdd vdd sg13_lv_pmos w=11.25u l=0.5u ng=5 ; adds 22.5 uA
+xmp_rf_sw vrf hgb rf_hg vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn_rf_diode vrf vrf vss vss sg13_lv_nmos w=1u l=0.13u ng=4
 
 * CASCODE GATE
 * Two stacked diodes put vcas near 0.96 V in high gain and 0.88 V in low power. At 1.08 V

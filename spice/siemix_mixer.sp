@@ -52,8 +52,8 @@ xm_rfn drainn gaten tail vss sg13_lv_nmos w=80u l=0.13u ng=32
 xm_tail tail vtail vss vss sg13_lv_nmos w=256u l=0.26u ng=128 ; 2 um fingers at 3 uA/um for a low Vdsat
 
 * SWITCHING QUAD
-* Sized for the 0.95 V LO common mode. Wide switches keep the quad source high enough
-* for the RF pair at ss_cold.
+* Wide switches keep the quad source high enough for the RF pair at ss_cold with the
+* stated LO common mode.
 xm_sw1 ifp lop drainp vss sg13_lv_nmos w=48u l=0.13u ng=12
 xm_sw2 ifn lon drainp vss sg13_lv_nmos w=48u l=0.13u ng=12
 xm_sw3 ifn lop drainn vss sg13_lv_nmos w=48u l=0.13u ng=12
@@ -63,17 +63,20 @@ xm_sw4 ifp lon drainn vss sg13_lv_nmos w=48u l=0.13u ng=12
 * In high gain three quarters of each RF pair current come from these PMOS sources instead
 * of the loads, so the load drop is a quarter of the tail current times rsil. That holds the
 * switch Vds when rsil is high while fast switches lift the quad source. In low power the
-* second reference diode halves the bleed, so the switches carry enough current to take the
-* RF current from the quad-source wiring, while the loads still leave the switches 0.25 V
-* at ff_hot_wcs. The reference stack copies the tail stack, so the bleed follows the tail at
-* every corner.
-xm_bleed_rf bleed_mid vrf bleed_tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; one RF pair finger
-xm_bleed_tail bleed_tail vtail vss vss sg13_lv_nmos w=4u l=0.26u ng=2  ; two tail fingers, 1/64 of the tail
-xm_bleed_ref bleed_mid bleed_mid vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xm_bleed_ref_lp bleed_mid bleed_mid bleed_lp vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; low power only
-xm_bleed_lp bleed_lp hg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; about 4 mV at 3 uA
-xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24 ; 24 times (hg) or 12 times (lp) the reference
-xm_bleedn drainn bleed_mid vdd vdd sg13_lv_pmos w=48u l=0.5u ng=24
+* second reference diode cuts the bleed to half of each side current, so the switches carry
+* enough current to take the RF current from the quad-source wiring.
+* The load current is the difference of two large currents, so a bleed error lands on it
+* three times over. The reference stack is a 1/16 copy of the tail stack, driven by the same
+* vtail and vrf, and every device in it is sized for about 2% of current sigma (Pelgrom,
+* 3.9 mV um NMOS and 2.2 mV um PMOS threshold mismatch, gm/Id near 10 and 6).
+* The short wide PMOS keep Vsg low, so the RF copy keeps 100 mV beyond Vdsat at ss_hot.
+xm_bleed_rf bleed_mid vrf bleed_tail vss sg13_lv_nmos w=10u l=0.13u ng=4 ; four RF pair fingers, 3.4 mV sigma, sets the copy's Vds only
+xm_bleed_tail bleed_tail vtail vss vss sg13_lv_nmos w=16u l=0.26u ng=8  ; eight tail fingers, 1/16 of the tail, 1.9% sigma
+xm_bleed_ref bleed_mid bleed_mid vdd vdd sg13_lv_pmos w=12.8u l=0.3u ng=4 ; 0.7% sigma
+xm_bleed_ref_lp bleed_mid bleed_mid bleed_lp vdd sg13_lv_pmos w=6.4u l=0.3u ng=2 ; low power only
+xm_bleed_lp bleed_lp hg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; about 5 mV at 25 uA
+xm_bleedp drainp bleed_mid vdd vdd sg13_lv_pmos w=76.8u l=0.3u ng=24 ; 6 times (hg) or 4 times (lp) the reference, 0.3% sigma
+xm_bleedn drainn bleed_mid vdd vdd sg13_lv_pmos w=76.8u l=0.3u ng=24
 
 * LOADS
 xr_loadp1 vdd loadp1 vss rsil w=1u l=24.59u b=0 ; 7 pieces in series, 1.25 kohm, 0.2 V drop at ss_hot

@@ -714,3 +714,44 @@ proc measure::settling_time {times values tolerance {hold 0.3e-6}} {
     }
     return $settled
 }
+
+# Span of one unbroken run of levels over which slack stays at or above zero, with each
+# edge interpolated between the last level inside and the first outside. An edge that the
+# sweep does not reach is returned as {} and the window as far as it was swept is kept.
+# Returns {low high}; slack that is negative everywhere, or dips below zero inside the run,
+# fails.
+proc measure::slack_span {levels slacks} {
+    lassign [Pairs $levels $slacks] levels slacks
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        if {[lindex $levels $i] <= [lindex $levels $i-1]} {
+            Fail "the levels must increase"
+        }
+    }
+    set inside {}
+    set index 0
+    foreach slack $slacks {
+        if {$slack >= 0.0} { lappend inside $index }
+        incr index
+    }
+    if {[llength $inside] == 0} {
+        Fail "the slack is negative at every level"
+    }
+    set first [lindex $inside 0]
+    set last [lindex $inside end]
+    if {$last - $first + 1 != [llength $inside]} {
+        Fail "the levels inside the window are not one unbroken run"
+    }
+    set edges {}
+    foreach {inner outer} [list $first [expr {$first - 1}] $last [expr {$last + 1}]] {
+        if {$outer < 0 || $outer >= [llength $levels]} {
+            lappend edges {}
+            continue
+        }
+        set x0 [lindex $levels $inner]
+        set x1 [lindex $levels $outer]
+        set s0 [lindex $slacks $inner]
+        set s1 [lindex $slacks $outer]
+        lappend edges [expr {$x0 + ($x1 - $x0) * $s0 / ($s0 - $s1)}]
+    }
+    return $edges
+}

@@ -23,6 +23,47 @@ namespace eval sim {
     variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
 }
 
+# BENCH PARAMETERS
+# signoff hands a command bench every --at or at = parameter as SIGNOFF_<NAME>. A bench
+# takes only those it names, so a parameter that it would silently ignore stops the run.
+proc sim::parameters {accepted} {
+    set standard {CAP CORNER DIR HBT HEADER NETLIST PROCESS RES SEED TEMP VDD}
+    set result [dict create]
+    set unused {}
+    foreach name [lsort [array names ::env SIGNOFF_*]] {
+        set key [string range $name 8 end]
+        if {$key in $standard} { continue }
+        set lower [string tolower $key]
+        if {$lower ni $accepted} {
+            lappend unused $lower
+            continue
+        }
+        if {$::env($name) ne ""} {
+            dict set result $lower $::env($name)
+        }
+    }
+    if {[llength $unused]} {
+        error "this bench does not use the parameter[expr {[llength $unused] > 1 ? "s" : ""}] [join $unused {, }]"
+    }
+    return $result
+}
+
+# The LO common mode of a run: the vlo parameter when one is given, else the stated value,
+# which is the .param vlo of the bench fixture and nowhere else.
+proc sim::lo_common_mode {parameters} {
+    variable root
+    if {[dict exists $parameters vlo]} {
+        return [measure::Number vlo [dict get $parameters vlo]]
+    }
+    set fh [open [file join $root bench fixture.sp]]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^\.param\s+vlo=([0-9.eE+-]+)} $text -> value]} {
+        error "no .param vlo in bench/fixture.sp"
+    }
+    return [measure::Number vlo $value]
+}
+
 # The kit's OSDI models and one thread, as signoff sets them for its own decks.
 proc sim::spiceinit {dir} {
     variable root

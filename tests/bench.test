@@ -27,6 +27,81 @@ proc post {what} {
     return [list $status $output]
 }
 
+# SIM::PARAMETERS
+
+# Runs body with the given SIGNOFF_ variables set, and restores the environment after.
+proc with_signoff {variables body} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    foreach {name value} $variables { set ::env(SIGNOFF_$name) $value }
+    set status [catch {uplevel 1 $body} result]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    array set ::env $saved
+    return -code $status $result
+}
+
+test parameters-1 {standard variables pass and named parameters come back by name} -body {
+    with_signoff {CORNER tt VDD 1.2 TEMP 27 SEED {} DIR /tmp VLO 0.91 CODE 6} {
+        sim::parameters {vlo code}
+    }
+} -result {code 6 vlo 0.91}
+
+test parameters-2 {a parameter that the bench does not use stops it, named} -body {
+    with_signoff {CORNER tt VLO 0.91 CODE 6} {
+        sim::parameters {vlo}
+    }
+} -returnCodes error -result {this bench does not use the parameter code}
+
+test parameters-3 {a bench with no parameters refuses every one} -body {
+    with_signoff {CORNER tt LOAMP 0.2 VLO 0.9} {
+        sim::parameters {}
+    }
+} -returnCodes error -result {this bench does not use the parameters loamp, vlo}
+
+test lo_common_mode-1 {a given vlo wins over the stated one} -body {
+    sim::lo_common_mode {vlo 0.87}
+} -result 0.87
+
+test lo_common_mode-2 {without a parameter the fixture's .param vlo stands} -body {
+    set fh [open [file join $root bench fixture.sp]]
+    regexp -line {^\.param\s+vlo=(\S+)} [read $fh] -> stated
+    close $fh
+    expr {[sim::lo_common_mode {}] == $stated}
+} -result 1
+
+test lo_common_mode-3 {a garbled vlo fails} -body {
+    sim::lo_common_mode {vlo 0.9x}
+} -returnCodes error -match glob -result {*vlo is not a number*}
+
+test lo_common_mode-4 {every window row sits exactly 50 mV from the stated LO common mode} -body {
+    set stated [sim::lo_common_mode {}]
+    set offsets {}
+    foreach config [glob [file join $root signoff *.toml]] {
+        set fh [open $config]
+        set text [read $fh]
+        close $fh
+        foreach {-> levels} [regexp -all -inline {at\s*=\s*\{\s*vlo\s*=\s*\[([^\]]*)\]} $text] {
+            foreach level [split $levels ,] {
+                lappend offsets [format %+.0f [expr {1e3 * ([string trim $level] - $stated)}]]
+            }
+        }
+    }
+    lsort -unique $offsets
+} -result {+50 -50}
+
+test bench_parameters-1 {every command bench refuses a parameter it does not use} -body {
+    set result {}
+    foreach command {{bench/conv.tcl hg} bench/mixer_op.tcl bench/mixer_lo.tcl bench/model.tcl
+                     {bench/tune.tcl hg} bench/cascade_noise.tcl bench/rules.tcl} {
+        set dir [scratch]
+        set status [with_signoff [list DIR $dir HEADER $dir/none NETLIST $dir/none CORNER tt VDD 1.2 NOKIT 1] {
+            catch {exec tclsh {*}[lreplace $command 0 0 [file join $root [lindex $command 0]]] 2>@1} output
+        }]
+        lappend result [list [lindex $command 0] $status [regexp {does not use the parameter nokit} $output]]
+    }
+    set result
+} -result {{bench/conv.tcl 1 1} {bench/mixer_op.tcl 1 1} {bench/mixer_lo.tcl 1 1} {bench/model.tcl 1 1} {bench/tune.tcl 1 1} {bench/cascade_noise.tcl 1 1} {bench/rules.tcl 1 1}}
+
 # SIM::TAIL
 
 test tail-1 {last samples keep their order and times} -body {

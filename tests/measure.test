@@ -702,4 +702,42 @@ test settling_time-4 {a garbled record fails} -body {
     measure::settling_time {0 1 2} {0 nan 1} 0.01
 } -returnCodes error -match glob -result {*not a number*}
 
+# MEASURE::SLACK_SPAN
+
+test slack_span-1 {both edges interpolated between the levels either side} -body {
+    lassign [measure::slack_span {0.8 0.85 0.9 0.95 1.0} {-30 10 40 20 -20}] low high
+    list [near 0.8375 $low 1e-9] [near 0.975 $high 1e-9]
+} -result {1 1}
+
+test slack_span-2 {a mirrored sweep gives mirrored edges} -body {
+    lassign [measure::slack_span {0.8 0.85 0.9 0.95 1.0} {-20 20 40 10 -30}] low high
+    list [near 0.825 $low 1e-9] [near 0.9625 $high 1e-9]
+} -result {1 1}
+
+test slack_span-3 {an edge beyond the sweep is left empty} -body {
+    lassign [measure::slack_span {0.8 0.9 1.0} {5 10 -10}] low high
+    list $low [near 0.95 $high 1e-9]
+} -result {{} 1}
+
+test slack_span-4 {a level exactly at the limit is inside} -body {
+    lassign [measure::slack_span {0.8 0.9 1.0} {-10 0 -10}] low high
+    list [near 0.9 $low 1e-9] [near 0.9 $high 1e-9]
+} -result {1 1}
+
+test slack_span-5 {negative slack everywhere fails} -body {
+    measure::slack_span {0.8 0.9 1.0} {-5 -1 -3}
+} -returnCodes error -match glob -result {*negative at every level*}
+
+test slack_span-6 {a dip inside the run fails} -body {
+    measure::slack_span {0.8 0.9 1.0 1.1} {5 -1 3 -2}
+} -returnCodes error -match glob -result {*unbroken run*}
+
+test slack_span-7 {levels out of order fail} -body {
+    measure::slack_span {0.9 0.8 1.0} {5 1 3}
+} -returnCodes error -match glob -result {*must increase*}
+
+test slack_span-8 {a garbled slack fails} -body {
+    measure::slack_span {0.8 0.9 1.0} {5 x 3}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -79,15 +79,15 @@ The model's wake-up delay is the settling of the bias lines to 10 mV, while the 
 | mode | input | 1 high gain, 0 low power |
 | code3 to code0 | input | bank code, code0 is the LSB, a 1 adds capacitance |
 
-The LO is a 1571.328 MHz sine of 300 mV peak on each side from 50 ohm per side, at a common mode of 0.95 V. In power-down the mixer rail (vmix) is cut by a PMOS header, so the next stage's IF loads draw nothing through the mixer loads and ifp and ifn fall to vss. The bench's 4 uA reference is not drawn from vdd and is dumped to vss in power-down; the system should switch it off as well.
+The LO is a 1571.328 MHz sine of 300 mV peak on each side from 50 ohm per side, at a common mode of 0.93 V. In power-down the mixer rail (vmix) is cut by a PMOS header, so the next stage's IF loads draw nothing through the mixer loads and ifp and ifn fall to vss. The bench's 4 uA reference is not drawn from vdd and is dumped to vss in power-down; the system should switch it off as well.
 
-The LO common-mode window under LO drive, over which the RF pair and the tail keep 20 mV beyond Vdsat in both modes, was swept on the schematic from 0.55 to 1.15 V in 0.1 V steps (`doc/crossings_schematic.md`, commit 86e10bc, before the mode-dependent bleed). Its lower edge lies between 0.55 and 0.65 V at tt, ff_cold, ff_hot_wcs and ff_cold_wcs and between 0.65 and 0.75 V at ss_hot, ss_cold, ss_hot_bcs and ss_cold_bcs. No upper edge was reached by 1.15 V, where the switches' Vds at balance, held by `mixer_op` at the stated 0.95 V, sets the limit instead. The sweep was not run on the extracted core, for its CPU time.
+The stated LO common mode is the centre of the window common to every corner and crossing. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive, and the switches keep 0.25 V at balance, in both modes. `make window` sweeps `mixer_op` on the extracted core from 0.65 to 1.35 V in 25 mV steps and writes `doc/lo_window.md`. The lower edge is set by the RF pair at balance in high gain at the slow corners (0.864 V at ss_cold), and the upper edge by the high-gain switch Vds at ff_hot_wcs (0.995 V). The window of a single corner is 249 mV (ss_hot) to more than 600 mV wide, but the windows are offset from each other, so the common window is 132 mV wide and centred on 0.929 V, and the stated value is 0.93 V. Own rows in the mixer's configuration hold the edges 50 mV either side of the stated value (see Mixer bias).
 
 ## Measurement
 
 Gain is the DFT at 4.092 MHz of v(ifp) - v(ifn) over half the DFT at 1575.42 MHz of the source's open-circuit voltage, both over one IF period after 50 ns of settling (one IF period is exactly 385 RF and 384 LO periods, so it is coherent at RF, LO, IF and the sum product). The source is 2 mV open circuit, so a matched pin sees 1 mV. The gain is referred to the available source voltage and not to the pin, so that a poor input match costs gain as it does in the system (review finding R9). The conv benches also print `gain_pin_db`, referred to the pin voltage.
 
-The noise figure is taken with the source resistor noiseless, so that .noise returns only the noise the circuit adds, and the source noise is set at 290 K. Wake-up follows the sliding-window method of the review table, with the final gain from a steady transient of 50 ns and one IF period, and a run from power-down that ends 0.85 us after en, and the wake benches also print the supply current with en low, averaged over 96 LO periods before en rises. The mixer's headroom under LO drive (`mixer_lo`) takes Vds from the node voltages over one IF period and Vdsat from the operating point just before it, because the kit's OSDI device quantities keep their operating-point values in a transient. `mixer_op` leaves out the mode switch, which works in the linear region, and in high gain the low-power reference diode that it cuts off, and prints what it left out. Measurement procedures are in `tcl/measure.tcl` with tcltest cases under `tests/`.
+The noise figure is taken with the source resistor noiseless, so that .noise returns only the noise the circuit adds, and the source noise is set at 290 K. Wake-up follows the sliding-window method of the review table, with the final gain from a steady transient of 50 ns and one IF period, and a run from power-down that ends 0.85 us after en, and the wake benches also print the supply current with en low, averaged over 96 LO periods before en rises. The mixer's headroom under LO drive (`mixer_lo`) takes Vds from the node voltages over one IF period and Vdsat from the operating point just before it, because the kit's OSDI device quantities keep their operating-point values in a transient. `mixer_op` prints Vds minus Vdsat of every mixer device at balance, then runs 16 LO periods of LO drive with no RF after 25 ns of settling and prints the smallest margin of the RF pair and tail over them, in both modes. It leaves out the mode switches, which work in the linear region, and in high gain the low-power reference diode that they cut off, and prints what it left out. Measurement procedures are in `tcl/measure.tcl` with tcltest cases under `tests/`.
 
 ## Model
 
@@ -150,13 +150,32 @@ The project needs these tools:
 |---|---|---|
 | siemix_balun | 132.5 x 70.7 um | CB as four 29 um plates, the folded bias rsil, CEX, M1 under the cascode, the outn dummy beside the cascode and mirrored with it, one substrate tie ring around the three transistors |
 | siemix_bank | 101 x 86 um | symmetric about its horizontal centre line, outp above and outn below, split switches, pull resistors in a flat band, four driver pairs |
-| siemix_mixer | 108 x 83 um | mirrored about its vertical centre line, common-centroid quad (ABBA over BAAB), interdigitated RF pair with end dummies, tail under the pair, mirrored bleed sources with the low-power reference diode and its hg switch beside them, loads, IF plates and coupling caps |
+| siemix_mixer | 108 x 83 um | mirrored about its vertical centre line, common-centroid quad (ABBA over BAAB), interdigitated RF pair with end dummies, tail under the pair with the bleed's reference stack (a 1/16 tail copy in two rows under its RF copy) on the axis below it, the bleed sources mirrored either side of their reference diodes in one n-well, the low-power switch beside them, loads, IF plates and coupling caps |
 
 Magic extracts every MOS finger and every folded rsil piece as a device of its own, which made the extracted chain transient more than ten times slower than the schematic. `tcl/reduce.tcl` merges fingers with equal nets into multi-finger devices and folds the long bias and pull resistor chains (20 pieces) into one resistor each, as `signoff` compares them with the schematic. Those folded resistors read 3.5% low, because one pair of end contacts stands for twenty, and they carry no DC current. The mixer loads and the balun's bias resistor stay piece by piece. Pictures of the cells are `doc/siemix_balun.png`, `doc/siemix_bank.png` and `doc/siemix_mixer.png`.
 
 The own rule script `layout/rules.py` measures LU.b and the wide-metal spacing rules of the specification on the three cells (bench `layout_rules`), with its tests on generated layouts in `tests/rules.test`.
 
-The mixer's bleed depends on the mode (review finding R17): in high gain the PMOS sources carry three quarters of each RF pair current, and in low power a second reference diode, switched in by hg, halves that. The mixer therefore has an hg port beside the ports of the architecture's block table. `doc/failure_mixer_lp_gain.md` holds the attempts and their figures.
+The mixer's bleed depends on the mode (review finding R17): in high gain the PMOS sources carry three quarters of each RF pair current, and in low power a second reference diode, switched in by hg, cuts that to half. The mixer therefore has an hg port beside the ports of the architecture's block table. `doc/failure_mixer_lp_gain.md` holds the attempts and their figures.
+
+## Mixer bias
+
+The mixer's load current is the tail current less the PMOS bleed, and the bleed is three quarters of the RF pair current in high gain and half of it in low power. A bleed error therefore reaches the load drop three times over in high gain, so the tail and the bleed are set from copies of one tail stack. The bias block's tail replica, which sets vtail, and the bleed's reference stack in the mixer are both 1/16 copies of the tail stack (eight 2 um tail fingers under four 2.5 um RF fingers), and the bleed mirrors its reference from 12.8 um of PMOS diode. Each copy holds about 2% of current sigma by Pelgrom's rule with the kit's 3.9 mV um (NMOS) and 2.2 mV um (PMOS) threshold mismatch. The bleed's PMOS are short (0.3 um) and wide, which keeps their Vsg low, so the reference stack's RF copy stays 100 mV beyond Vdsat at ss_hot.
+
+vrf comes from four 0.25/0.13 um diodes in parallel in the bias block, which halves the threshold sigma of the single diode to 11 mV. In high gain they carry 62.5 uA, which puts vrf about 26 mV higher than before and leaves the tail 64 mV beyond Vdsat at ff_hot_wcs, more than 20 mV plus three sigma. Low power keeps 40 uA, because its tail Vdsat is lower, and the RF pair gets the room instead.
+
+The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer, on the working tree that was committed with them (SIGNOFF PASS, 25 of 25 rows met).
+
+| Row | Limit | ss_hot, worst of 30 | ff_hot_wcs, worst of 30 |
+|---|---|---|---|
+| Smallest Vds minus Vdsat at balance, hg / lp | at least 20 mV | 46.3 / 58.9 mV | 46.1 / 45.1 mV |
+| Smallest RF pair and tail margin under LO drive, hg / lp | at least 20 mV | 69.5 / 66.7 mV | 52.4 / 51.1 mV |
+| Switch Vds at balance, hg / lp | at least 0.25 V | 0.379 / 0.394 V | 0.280 / 0.292 V |
+| IF common mode, hg / lp | at least 0.70 V | 0.844 / 0.859 V | 0.838 / 0.852 V |
+
+The IF common mode spread by 17.7 mV (sigma, high gain) over the samples at ss_hot, against 31 mV before the change. At the window edges the RF pair and tail kept 84.1 mV (hg) and 79.9 mV (lp) under drive at 0.88 V (worst of ss_cold and ss_hot), and at 0.98 V at ff_hot_wcs the switches kept 0.264 V (hg) and 0.271 V (lp) with the IF common mode at 0.864 V. The mixer's conversion gain under LO drive at ff_cold fell from 3.86 to 3.33 dB in low power against its own 3 dB row, because the larger low-power bleed and the wider PMOS drains load the quad source, and from 7.16 to 6.75 dB in high gain.
+
+`doc/failure_mixer_mismatch.md` has the samples before the change and the attempts.
 
 ## Benches
 
@@ -167,9 +186,10 @@ The times are the elapsed times of each bench's runs in the clean-clone run of c
 | conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then 3 IF periods of transient | 339 to 384 s |
 | wake_hg, wake_lp | siemix | 0.54 us steady transient, then 1.35 us from power-down | 715 to 897 s |
 | model | siemix | 32 AC sweeps, two bias transients, four chain transients of 0.54 us, two at a time | 516 to 576 s |
-| s11, nf, phase, mixer_op | siemix | AC, .noise and operating points | under 3 s |
+| s11, nf, phase | siemix | AC, .noise and operating points | under 3 s |
+| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 16 to 28 s a run, 64 runs (23 CPU minutes) in the mixer's configuration |
 | faults | siemix | two short benches, two layout builds and the model bench at tt | 428 s in all |
-| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 328 to 380 s |
+| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 328 to 380 s (142 to 147 s in the mixer's run of the Mixer bias section) |
 | ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 150 to 177 s |
 | bank | siemix_bank | 16 AC sweeps | 95 to 105 s |
 
@@ -181,9 +201,9 @@ CI therefore missed the architecture's 30 minutes on 8 cores (R16), and that mis
 
 ## Crossings
 
-`make crossings` runs s11, nf, phase, mixer_op and both conv benches at ss_cold and the four crossings of `bench/crossings.toml`: ff at 1.08 V and 85 C with wcs passives (ff_hot_wcs), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). It also sweeps the LO common mode on the schematic at every corner and crossing. The records are `doc/crossings_schematic.md` and `doc/crossings_extracted.md`.
+`make crossings` runs s11, nf, phase, mixer_op and both conv benches at ss_cold and the four crossings of `bench/crossings.toml`: ff at 1.08 V and 85 C with wcs passives (ff_hot_wcs), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). It then runs `make window` (see Pins). The records are `doc/crossings_schematic.md`, `doc/crossings_extracted.md` and `doc/lo_window.md`.
 
-On the extracted core every row held at the crossings (`doc/crossings_extracted.md`, commit 2fb6610, whose circuit and layout are those of the sign-off run): high-gain gain 27.6 to 29.7 dB, low-power gain 21.5 to 23.3 dB, S11 at most -14.0 dB, phase 181.8 to 184.7 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 33 mV and switch Vds at least 0.27 V (both at ff_hot_wcs, low power for the switch), and tuned codes from 2 to 10. The schematic record (commit 86e10bc) and its LO common-mode sweep predate the mode-dependent bleed, which changes the low-power mixer only, and were not run again.
+On the extracted core every row held at the crossings (`doc/crossings_extracted.md`, commit 2fb6610, whose circuit and layout are those of the sign-off run): high-gain gain 27.6 to 29.7 dB, low-power gain 21.5 to 23.3 dB, S11 at most -14.0 dB, phase 181.8 to 184.7 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 33 mV and switch Vds at least 0.27 V (both at ff_hot_wcs, low power for the switch), and tuned codes from 2 to 10. The schematic record (commit 86e10bc) and its LO common-mode sweep on the schematic predate the mode-dependent bleed, and both crossings records predate the mixer bias of the Mixer bias section. They were not run again.
 
 ## Noise of the whole chain
 
