@@ -255,9 +255,9 @@ and are entered when it is built.
      - ``mixer_op`` takes each sample at balance and over 16 LO periods after
        25 ns of LO drive with no RF, and the window rows sit in the mixer's
        configuration alone.
-     - The mixer's configuration ran in 4.3 minutes on 8 cores (33 CPU
-       minutes), with 16 to 28 s a ``mixer_op`` run; the README's bench
-       table.
+     - In the clean-clone run of commit a3256a2 the 64 ``mixer_op`` runs of
+       the mixer's configuration took 17 to 22 s each and the whole
+       ``.ci/run`` 16.5 minutes on 8 cores; the README's bench table.
    * - R25
      - Conversion gain stays 8 to 10 dB above its rows through both window
        edges, so gain rows at the stated LO common mode plus and minus 50 mV

@@ -17,54 +17,56 @@ The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils L
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit 0eb2476. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every row was met, all three faults were caught, and all four configurations gave SIGNOFF PASS. The clean-clone run of commit 450a54d, the same circuit and layout, printed the same figures. `doc/datasheet.md` holds the run as generated tables and plots.
+The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit a3256a2. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the LO common mode is 0.93 V. Every row was met, all three faults were caught, and all four configurations gave SIGNOFF PASS. `doc/datasheet.md` still holds the run of commit 0eb2476 and was not regenerated.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| High-gain conversion gain, tuned code | at least 18 dB | 29.3 dB | 27.9 dB (ff_cold) | conv_hg |
-| Low-power conversion gain, tuned code | at least 12 dB | 22.9 dB | 21.9 dB (ff_cold) | conv_lp |
+| High-gain conversion gain, tuned code | at least 18 dB | 29.0 dB | 27.5 dB (ff_cold) | conv_hg |
+| Low-power conversion gain, tuned code | at least 12 dB | 22.4 dB | 21.4 dB (ff_cold) | conv_lp |
 | High-gain S11, 1545 to 1605 MHz | at most -10 dB | -19.7 dB | -13.4 dB (ff_cold) | s11_hg |
-| Balun phase difference, high gain | 180 +/- 8 deg | 183.2 deg | 184.7 deg (ss_cold) | phase_hg |
-| Balun phase difference, low power | 180 +/- 8 deg | 183.1 deg | 184.5 deg (ss_cold) | phase_lp |
-| Balun phase, 30 mismatch samples at tt | 180 +/- 8 deg | 183.18 to 183.29 deg (hg), 183.07 to 183.12 deg (lp) | | phase_hg, phase_lp |
+| Balun phase difference, high gain | 180 +/- 8 deg | 183.1 deg | 184.5 deg (ss_cold) | phase_hg |
+| Balun phase difference, low power | 180 +/- 8 deg | 183.0 deg | 184.4 deg (ss_cold) | phase_lp |
+| Balun phase, 30 mismatch samples at tt | 180 +/- 8 deg | 183.09 to 183.17 deg (hg), 182.98 to 183.02 deg (lp) | | phase_hg, phase_lp |
 | Balun noise figure, high gain | at most 5.5 dB | 3.1 dB | 4.0 dB (ss_hot) | nf_hg |
-| Wake-up, en to gain within 1 dB | at most 2 us | 0.43 us (hg), 0.37 us (lp) | 0.43 us | wake_hg, wake_lp |
-| High-gain supply current | at most 4.5 mA at tt | 3.46 mA | | conv_hg |
-| Low-power supply current | | 1.57 mA | | conv_lp |
-| Model against transistors, conversion gain, both modes | at most 1 dB | 0.36 dB | 0.63 dB (ff_cold) | model |
-| Amplitude imbalance (stretch) | below 1.5 dB | 0.17 dB | 0.35 dB (ff_cold, lp) | phase_hg, phase_lp |
-| Low-power S11 (stretch) | below -10 dB | -17.7 dB | -12.7 dB (ss_hot) | s11_lp |
+| Wake-up, en to gain within 1 dB | at most 2 us | 0.31 us (hg), 0.43 us (lp) | 0.43 us | wake_hg, wake_lp |
+| High-gain supply current | at most 4.5 mA at tt | 3.59 mA | | conv_hg |
+| Model against transistors, conversion gain, both modes | at most 1 dB | 0.41 dB | 0.55 dB (ff_cold) | model |
+| Amplitude imbalance (stretch) | below 1.5 dB | 0.18 dB | 0.36 dB (ff_cold, lp) | phase_hg, phase_lp |
+| Low-power S11 (stretch) | below -10 dB | -17.6 dB | -12.7 dB (ss_hot) | s11_lp |
 
 The project's own rows, from the same runs:
 
 | Figure | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| Mixer Vds minus Vdsat at balance, smallest device | at least 20 mV | 52.8 mV (hg) | 43.6 mV (ss_hot, hg); 33.0 mV (ff_hot_wcs, hg) | mixer_op |
-| IF common mode | at least 0.70 V | 1.04 V (hg) | 0.84 V (ss_hot, lp); 0.83 V (ff_hot_wcs, lp) | mixer_op |
-| Switch Vds at balance | at least 0.25 V | 0.52 V (lp) | 0.37 V (ss_hot, lp); 0.27 V (ff_hot_wcs, lp) | mixer_op |
+| Mixer Vds minus Vdsat at balance, smallest device | at least 20 mV | 73.1 mV (lp) | 74.5 mV (ss_cold, hg); 60.8 mV (ff_hot_wcs, lp) | mixer_op |
+| IF common mode | at least 0.70 V | 1.05 V | 0.876 V (ss_hot, hg); 0.871 V (ff_hot_wcs, hg) | mixer_op |
+| Switch Vds at balance | at least 0.25 V | 0.557 V (hg) | 0.411 V (ss_hot, hg); 0.309 V (ff_hot_wcs, hg) | mixer_op |
+| The same three under 30 mismatch samples at ss_hot and ff_hot_wcs | as above | | 45.1 mV, 0.838 V, 0.280 V (all ff_hot_wcs) | mixer_op |
+| RF pair and tail margin under LO drive | at least 20 mV | | 69.7 mV (ff_hot_wcs, hg, mixer_lo); 51.1 mV (ff_hot_wcs, lp, 30 samples, mixer_op) | mixer_lo, mixer_op |
+| LO common mode 50 mV off the stated value | as above | | 79.9 mV under drive at 0.88 V (ss_hot, lp); 0.264 V switch Vds at 0.98 V (ff_hot_wcs, hg) | mixer_op |
 | Tuned bank code | 1 to 14 | 6 | 2 (ss_hot, ss_cold) and 10 (ff_cold) | conv_hg, conv_lp |
-| Supply current with en low | at most 1 uA | 0.019 uA | 0.022 uA (ff_cold) | wake_hg, wake_lp |
+| Supply current with en low | at most 1 uA | 0.014 uA | 0.020 uA (ss_hot) | wake_hg, wake_lp |
 | Own LU.b and wide-metal spacing counts | 0 | 0 on every rule | | layout_rules |
-| Model conversion gain, low power, tuned code | at least 12 dB, at tt | 22.5 dB | 22.5 dB (ff_cold, printed, not held) | model |
-| RF pair and tail Vds minus Vdsat under LO drive | at least 20 mV | 59.3 mV (hg) | 43.7 mV (ff_hot_wcs, hg) | mixer_lo |
-| Mixer conversion gain under LO drive, high gain | at least 5 dB | 9.0 dB | 7.2 dB (ff_cold) | mixer_lo |
-| Mixer conversion gain under LO drive, low power | at least 3 dB | 5.6 dB | 3.9 dB (ff_cold) | mixer_lo |
-| Balun ring kept over 3 ns after a charge kick | at most 0.5 | 0.29 | 0.42 (ss_hot, a 3.5 ns decay) | ring |
-| Smallest real part of the input impedance, 0.1 to 200 GHz | above 0 ohm | 0.36 ohm | 0.29 ohm (ss_hot) | ring |
-| Bank range, code 0 to 15, high gain | at least 240 MHz | 251 MHz | 250 MHz (ss_hot) | bank |
+| Model conversion gain, low power, tuned code | at least 12 dB, at tt | 22.0 dB | | model |
+| Mixer conversion gain under LO drive, high gain | at least 5 dB | | 6.75 dB (ff_cold) | mixer_lo |
+| Mixer conversion gain under LO drive, low power | at least 3 dB | | 3.33 dB (ff_cold) | mixer_lo |
+| Balun ring kept over 3 ns after a charge kick | at most 0.5 | 0.29 | 0.41 (ss_hot) | ring |
+| Smallest real part of the input impedance, 0.1 to 200 GHz | above 0 ohm | | 0.29 ohm (ss_hot) | ring |
+| Bank range, code 0 to 15, high gain | at least 240 MHz | 245 MHz | 244 MHz (ss_hot) | bank |
+| Largest bank step, high gain | at most 20 MHz | 19.85 MHz | 19.94 MHz (ff_cold) | bank |
 
-The mixer rows run at tt, ss_hot, ff_cold and ff_hot_wcs, the balun and bank rows at tt, ss_hot and ff_cold, and the ff_hot_wcs figures of `mixer_op` come from the mixer's configuration. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read 358.8 to 359.2 degrees on phase_hg, the missing balun tie fails the own LU.b row, and the mixer loads with a dropped zero gave a model low-power gain of 6.8 dB at tt against 12 dB (the chain transient read 7.3 dB). That fault runs at tt alone, the corner of its row; in the run of 450a54d, when the row still held every corner, it read 6.3 to 7.5 dB at all four.
+The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows and the ff_hot_wcs crossing, and the balun and bank rows run at tt, ss_hot and ff_cold. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read 358.8 to 359.2 degrees on phase_hg, the missing balun tie left 3 N+ areas beyond LU.b, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
 
 The model bench printed these figures of its own on the extracted core:
 
 | Corner | Code hg, lp | Transistors hg, lp | Model hg, lp | Mixer gain hg, lp | Model wake-up |
 |---|---|---|---|---|---|
-| tt | 6, 6 | 29.31, 22.90 dB | 28.98, 22.54 dB | 8.21, 4.84 dB | 0.29 us |
-| ss_hot | 2, 2 | 30.05, 23.28 dB | 29.74, 22.94 dB | 9.63, 6.13 dB | 0.36 us |
-| ss_cold | 2, 2 | 29.40, 23.00 dB | 29.04, 22.62 dB | 8.63, 5.30 dB | 0.34 us |
-| ff_cold | 10, 10 | 27.88, 21.91 dB | 28.51, 22.50 dB | 7.25, 4.02 dB | 0.23 us |
+| tt | 6, 6 | 29.05, 22.42 dB | 28.66, 22.01 dB | 7.90, 4.35 dB | 0.30 us |
+| ss_hot | 2, 2 | 29.82, 22.86 dB | 29.47, 22.47 dB | 9.38, 5.72 dB | 0.37 us |
+| ss_cold | 2, 2 | 29.20, 22.48 dB | 28.80, 22.08 dB | 8.41, 4.82 dB | 0.35 us |
+| ff_cold | 10, 10 | 27.54, 21.37 dB | 28.09, 21.92 dB | 6.85, 3.49 dB | 0.24 us |
 
-The model's wake-up delay is the settling of the bias lines to 10 mV, while the wake benches' figure ends with the one-IF-period window of their gain test, so the two differ either way (0.29 against 0.43 us at tt, 0.36 against 0.31 us at ss_hot, high gain).
+The model's wake-up delay is the settling of the bias lines to 10 mV, while the wake benches' figure ends with the one-IF-period window of their gain test, so the two differ (0.30 against 0.31 us at tt in high gain, 0.37 against 0.43 us at ss_hot in low power).
 
 ## Pins
 
@@ -81,7 +83,7 @@ The model's wake-up delay is the settling of the bias lines to 10 mV, while the 
 
 The LO is a 1571.328 MHz sine of 300 mV peak on each side from 50 ohm per side, at a common mode of 0.93 V. In power-down the mixer rail (vmix) is cut by a PMOS header, so the next stage's IF loads draw nothing through the mixer loads and ifp and ifn fall to vss. The bench's 4 uA reference is not drawn from vdd and is dumped to vss in power-down; the system should switch it off as well.
 
-The stated LO common mode is the centre of the window common to every corner and crossing. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive, and the switches keep 0.25 V at balance, in both modes. `make window` sweeps `mixer_op` on the extracted core from 0.65 to 1.35 V in 25 mV steps and writes `doc/lo_window.md`. The lower edge is set by the RF pair at balance in high gain at the slow corners (0.864 V at ss_cold), and the upper edge by the high-gain switch Vds at ff_hot_wcs (0.995 V). The window of a single corner is 249 mV (ss_hot) to more than 600 mV wide, but the windows are offset from each other, so the common window is 132 mV wide and centred on 0.929 V, and the stated value is 0.93 V. Own rows in the mixer's configuration hold the edges 50 mV either side of the stated value (see Mixer bias).
+The stated LO common mode is the centre of the window common to every corner and crossing. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive, and the switches keep 0.25 V at balance, in both modes. `make window` sweeps `mixer_op` on the extracted core from 0.65 to 1.35 V in 25 mV steps and writes `doc/lo_window.md`, whose figures come from the working tree that was then committed unchanged as a3256a2 (the record names its parent, eb2c81a, with uncommitted changes). The lower edge is set by the RF pair at balance in high gain at the slow corners (0.864 V at ss_cold), and the upper edge by the high-gain switch Vds at ff_hot_wcs (0.995 V). The window of a single corner is 249 mV (ss_hot) to more than 600 mV wide, but the windows are offset from each other, so the common window is 132 mV wide and centred on 0.929 V, and the stated value is 0.93 V. Own rows in the mixer's configuration hold the edges 50 mV either side of the stated value (see Mixer bias).
 
 ## Measurement
 
@@ -164,7 +166,7 @@ The mixer's load current is the tail current less the PMOS bleed, and the bleed 
 
 vrf comes from four 0.25/0.13 um diodes in parallel in the bias block, which halves the threshold sigma of the single diode to 11 mV. In high gain they carry 62.5 uA, which puts vrf about 26 mV higher than before and leaves the tail 64 mV beyond Vdsat at ff_hot_wcs, more than 20 mV plus three sigma. Low power keeps 40 uA, because its tail Vdsat is lower, and the RF pair gets the room instead.
 
-The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer, on the working tree that was committed with them (SIGNOFF PASS, 25 of 25 rows met).
+The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer in the clean-clone run of commit a3256a2 (SIGNOFF PASS, 25 of 25 rows met). A run of the same configuration on the working tree before that commit printed the same figures.
 
 | Row | Limit | ss_hot, worst of 30 | ff_hot_wcs, worst of 30 |
 |---|---|---|---|
@@ -179,21 +181,21 @@ The IF common mode spread by 17.7 mV (sigma, high gain) over the samples at ss_h
 
 ## Benches
 
-The times are the elapsed times of each bench's runs in the clean-clone run of commit 0eb2476, read from the file times of its run folders. The main configuration ran alone on the 8 cores, with up to eight ngspice runs at once, and took 35.5 minutes; the block configurations and the tcltests then took 9 minutes side by side, and the whole `.ci/run` 46 minutes.
+The times are the elapsed times of each bench's runs in the clean-clone run of commit a3256a2, read from the file times of its run folders. The main configuration ran alone on the 8 cores, with up to eight ngspice runs at once, and took 8.5 minutes with its faults. The block configurations and the tcltests then took 8 minutes side by side, the mixer's the longest. The whole `.ci/run` took 16.5 minutes of wall time and 88 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16).
 
 | Bench | Configuration | Work | Elapsed per corner |
 |---|---|---|---|
-| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then 3 IF periods of transient | 339 to 384 s |
-| wake_hg, wake_lp | siemix | 0.54 us steady transient, then 1.35 us from power-down | 715 to 897 s |
-| model | siemix | 32 AC sweeps, two bias transients, four chain transients of 0.54 us, two at a time | 516 to 576 s |
-| s11, nf, phase | siemix | AC, .noise and operating points | under 3 s |
-| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 16 to 28 s a run, 64 runs (23 CPU minutes) in the mixer's configuration |
-| faults | siemix | two short benches, two layout builds and the model bench at tt | 428 s in all |
-| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 328 to 380 s (142 to 147 s in the mixer's run of the Mixer bias section) |
-| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 150 to 177 s |
-| bank | siemix_bank | 16 AC sweeps | 95 to 105 s |
+| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then one IF period of transient after 50 ns | 48 to 55 s |
+| wake_hg, wake_lp | siemix | steady transient of 50 ns and one IF period, then 0.85 us after en from power-down | 195 to 221 s |
+| model | siemix | 32 AC sweeps, two bias transients, four chain transients, two at a time | 116 to 124 s |
+| s11, nf, phase | siemix | AC, .noise and operating points | under 2 s |
+| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 17 to 24 s a run; 64 runs (20 CPU minutes) in the mixer's configuration |
+| faults | siemix | two short benches, two layout builds and the model bench at tt | 121 s in all |
+| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 160 to 166 s |
+| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 62 to 64 s |
+| bank | siemix, siemix_bank | 16 AC sweeps | 7 s in the main configuration, 54 to 65 s beside the others |
 
-CI therefore missed the architecture's 30 minutes on 8 cores (R16), and that miss stands in `signoff/pending`. Since that run the chain transients of conv, wake and model read one IF period after 50 ns of settling, and the run from power-down ends 0.85 us after en. In the wake runs of 0eb2476 a one-period window 15 ns after the enabled operating point read within 0.001 dB of the two-period figure at all four corners, and the gain after en settled to within 0.02 dB of its final value by 0.65 us, so the settling test keeps its last four windows. The wake_lp bench at ss_cold then took 553 s on an otherwise idle machine (`make post`), for 0.428 us of wake-up as before. The machine ran slower than when the first extracted runs were timed: the same conv bench took 175 to 276 s in the clean-clone run of commit 9b9bf65 and 339 to 384 s here, and one conv chain transient took 152 s alone. An earlier run that started the block configurations and the model's four chain transients beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` now keeps the main configuration alone.
+The machine ran much faster than in earlier clean-clone runs: the same conv bench took 339 to 384 s in the run of commit 0eb2476, whose `.ci/run` took 46 minutes, and 175 to 276 s in that of 9b9bf65. CI time therefore depends on the machine by a factor of two or more. An earlier run that started the block configurations and the model's four chain transients beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` keeps the main configuration alone.
 
 ## Tune records
 
@@ -211,12 +213,12 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds one item, the CI time (see Benches).
+`signoff/pending` lists what is not met or not built, and CI prints it. It is empty since the clean-clone run of commit a3256a2, which took 16.5 minutes against the 30 minutes that stood there as the only open item (see Benches).
 
-After the sign-off run of 0eb2476 the wake benches were run at the ff_hot_wcs crossing, where the supply current with en low read 1.009 uA against the own 1 uA row. The mixer supply header leaked there, and it is now drawn at 0.18 um instead of 0.13 um, which gives 0.63 uA at that crossing and costs 4.7 mV of extra header drop (`doc/failure_powerdown_crossing.md`). The figures of the Results section predate that change, which moved the mixer's headroom at balance by at most 4.3 mV (43.6 to 39.3 mV at ss_hot in high gain, from `signoff sim` of `mixer_op`). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+These records predate the mixer bias of the Mixer bias section and were not run again: the tune records, both crossings records and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
-The clean-clone `.ci/run` of commit 0eb2476 gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 328 passed, 0 failed. Only SIGNOFF PASS is signed off.
+The clean-clone `.ci/run` of commit a3256a2 gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 350 passed, 0 failed. Only SIGNOFF PASS is signed off.
 
 Siemix has no clocked or synthesised logic: mode, code and enable are decoded by static CMOS gates inside the blocks, so no OpenROAD flow and no logic fault apply.

@@ -58,7 +58,8 @@ ff_cold in high gain.
 ## Runs that showed the fix
 
 `signoff run signoff/siemix_mixer.toml` on the extracted mixer of the fix, with
-the LO common mode at 0.93 V, met all 25 rows. Over 30 samples:
+the LO common mode at 0.93 V, met all 25 rows in the clean-clone run of commit
+a3256a2. Over 30 samples:
 
 | Figure | ss_hot | ff_hot_wcs |
 |---|---|---|
