@@ -181,13 +181,9 @@ proc cascade::main {} {
     set parameters [sim::parameters {vlo code}]
     set vlo [sim::lo_common_mode $parameters]
     set loamp 0.3                   ;# LO peak of the fixture, each side
-    set code 9
-    if {[dict exists $parameters code]} {
-        set value [measure::Number code [dict get $parameters code]]
-        if {$value != round($value) || $value < 0 || $value > 15} {
-            error "code [dict get $parameters code] is not a whole number from 0 to 15"
-        }
-        set code [expr {int(round($value))}]
+    set code [sim::forced_code $parameters]
+    if {$code eq ""} {
+        set code 9
     }
     set params [list code=$code hgmode=1 rfamp=0 rfac=1 enstart=1 ten=0 vlo=$vlo]
     set seconds 0.0

@@ -31,12 +31,11 @@ proc deck {title code control} {
 }
 
 # TRIM SEARCH
-if {[dict exists $parameters code]} {
-    set code [dict get $parameters code]
-    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
-        puts stderr "code $code is not a whole number from 0 to 15"
-        exit 2
-    }
+if {[catch {sim::forced_code $parameters} code]} {
+    puts stderr "conv: $code"
+    exit 2
+}
+if {$code ne ""} {
     puts "code forced to $code, no trim search"
     set seconds 0.0
 } else {

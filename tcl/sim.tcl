@@ -48,6 +48,19 @@ proc sim::parameters {accepted} {
     return $result
 }
 
+# A bank code forced by the code parameter, or nothing when the run leaves it out.
+proc sim::forced_code {parameters} {
+    if {![dict exists $parameters code]} {
+        return {}
+    }
+    set given [dict get $parameters code]
+    set value [measure::Number code $given]
+    if {$value != round($value) || $value < 0 || $value > 15} {
+        error "code $given is not a whole number from 0 to 15"
+    }
+    return [expr {int(round($value))}]
+}
+
 # The LO common mode of a run: the vlo parameter when one is given, else the stated value,
 # which is the .param vlo of the bench fixture and nowhere else.
 proc sim::lo_common_mode {parameters} {

@@ -58,6 +58,14 @@ test parameters-3 {a bench with no parameters refuses every one} -body {
     }
 } -returnCodes error -result {this bench does not use the parameters loamp, vlo}
 
+test forced_code-1 {a whole code comes back as an integer, none when left out} -body {
+    list [sim::forced_code {code 6}] [sim::forced_code {code 15.0}] [sim::forced_code {vlo 0.9}]
+} -result {6 15 {}}
+
+test forced_code-2 {a code out of range or not whole fails} -body {
+    list [catch {sim::forced_code {code 16}}] [catch {sim::forced_code {code 6.5}}] [catch {sim::forced_code {code -1}}] [catch {sim::forced_code {code six}}]
+} -result {1 1 1 1}
+
 test lo_common_mode-1 {a given vlo wins over the stated one} -body {
     sim::lo_common_mode {vlo 0.87}
 } -result 0.87
