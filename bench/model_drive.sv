@@ -1,4 +1,4 @@
-// Reads the Siemix model's conversion gain, centre frequency and wake-up delay for the model bench.
+// Reads the Siemix model's gain, centre frequency, wake-up and mode-change delays for the model bench.
 `timescale 1ns/1ps
 
 module model_drive;
@@ -9,7 +9,7 @@ module model_drive;
     localparam real SWEEP_START_HZ = 1.2e9;
     localparam real SWEEP_STOP_HZ = 2.0e9;
     localparam real SWEEP_STEP_HZ = 0.1e6;
-    localparam real WAKE_TIMEOUT_NS = 100.0e3;
+    localparam real TIMEOUT_NS = 100.0e3;
 
     logic en = 1'b0;
     logic mode = 1'b1;
@@ -34,6 +34,7 @@ module model_drive;
     real gain_db [0:1];
     real centre_mhz [0:1];
     real wake_us [0:1];
+    real mode_us [0:1];
 
     function automatic string mode_name(input int m);
         return m == 1 ? "hg" : "lp";
@@ -63,11 +64,11 @@ module model_drive;
         en = 1'b1;
         fork
             wait (if_valid === 1'b1);
-            #(WAKE_TIMEOUT_NS);
+            #(TIMEOUT_NS);
         join_any
         disable fork;
         if (if_valid !== 1'b1)
-            $fatal(1, "model_drive: %s output not live %.0f ns after en rose", mode_name(m), WAKE_TIMEOUT_NS);
+            $fatal(1, "model_drive: %s output not live %.0f ns after en rose", mode_name(m), TIMEOUT_NS);
         wake_us[m] = ($realtime - rise) / 1.0e3;
 
         #1;
@@ -113,6 +114,35 @@ module model_drive;
         centre_mhz[m] = (SWEEP_START_HZ + (best + offset) * SWEEP_STEP_HZ) / 1.0e6;
     endtask
 
+    // MODE CHANGE
+    // Entered from the other mode, settled and awake, at the entered mode's own code.
+    task automatic measure_mode_change(input int m, input int c);
+        realtime flip;
+        real level;
+        code = c;
+        rf_frequency = RF_HZ;
+        #1;
+        if (mode === m || if_valid !== 1'b1)
+            $fatal(1, "model_drive: output not live in the other mode before entering %s", mode_name(m));
+
+        flip = $realtime;
+        mode = m;
+        #0;                                         // lets the model act on the edge first
+        level = if_amplitude > 0.0 ? 20.0 * $log10(if_amplitude / rf_amplitude) : -999.0;
+        if (level < gain_db[m] - 1.0e-6 || level > gain_db[m] + 1.0e-6)
+            $fatal(1, "model_drive: gain %.6f dB just after entering %s, settled %.6f dB",
+                   level, mode_name(m), gain_db[m]);
+
+        fork
+            wait (if_valid === 1'b1);
+            #(TIMEOUT_NS);
+        join_any
+        disable fork;
+        if (if_valid !== 1'b1)
+            $fatal(1, "model_drive: output not live %.0f ns after entering %s", TIMEOUT_NS, mode_name(m));
+        mode_us[m] = ($realtime - flip) / 1.0e3;
+    endtask
+
     initial begin
         int codes [0:1];
         string path;
@@ -125,12 +155,16 @@ module model_drive;
             measure_gain(m, codes[m]);
             measure_centre(m);
         end
+        measure_mode_change(1, codes[1]);
+        measure_mode_change(0, codes[0]);
 
         $display("model_gain_hg_db = %.6f", gain_db[1]);
         $display("model_gain_lp_db = %.6f", gain_db[0]);
         $display("model_fc_hg_mhz = %.6f", centre_mhz[1]);
         $display("model_fc_lp_mhz = %.6f", centre_mhz[0]);
         $display("model_wake_us = %.6f", wake_us[1] > wake_us[0] ? wake_us[1] : wake_us[0]);
+        $display("model_mode_hg_us = %.6f", mode_us[1]);
+        $display("model_mode_lp_us = %.6f", mode_us[0]);
         $finish(0);
     end
 

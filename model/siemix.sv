@@ -17,8 +17,12 @@ module siemix #(
     // BEHAVIOUR
     // The path starts powered down and goes live wake_delay_s after en rises. Every change of en
     // restarts that wait, so a pulse shorter than the delay never wakes it.
-    // A mode or code change while awake takes effect at once.
+    // A code change while awake takes effect at once. A mode change while awake sets the new gain at
+    // once, but if_valid stays low for the entered mode's mode_delay_s, until the chain is within 1 dB
+    // of its settled gain. Another mode edge in that time restarts the wait for the mode now selected,
+    // and any change of en cancels it. While powered down or waking, the wake-up delay covers a mode change.
     // An X or Z on en, mode or code zeroes if_amplitude and sets if_valid to X (an X on en also powers down).
+    // A mode pin that passes through X or Z and returns to its old value has not changed mode.
 
     localparam int HG = 1;  // tables are indexed by the mode pin
     localparam int LP = 0;
@@ -27,6 +31,7 @@ module siemix #(
     // PARAMETERS
     real lo_frequency_hz;
     real wake_delay_s;
+    real mode_delay_s [0:1];
     real q [0:1];
     real mixer_gain_db [0:1];
     real balun_gain_db [0:1][0:15];
@@ -34,7 +39,10 @@ module siemix #(
 
     logic loaded = 1'b0;
     logic awake = 1'b0;
+    logic settling = 1'b0;          // within mode_delay_s of a mode edge
     int wake_ticket = 0;
+    int mode_ticket = 0;
+    int held_mode = HG;             // last known level of the mode pin
 
     // EQUATIONS
     function automatic real conversion_gain_db(input int m, input int c, input real f);
@@ -43,7 +51,7 @@ module siemix #(
         return balun_gain_db[m][c] - 10.0 * $log10(1.0 + detune * detune) + mixer_gain_db[m];
     endfunction
 
-    always @(loaded, awake, en, mode, code, rf_amplitude, rf_frequency) begin
+    always @(loaded, awake, settling, en, mode, code, rf_amplitude, rf_frequency) begin
         if (!loaded) begin
             if_amplitude = 0.0;
             if_frequency = 0.0;
@@ -57,7 +65,7 @@ module siemix #(
                 if_valid = 1'bx;
             end else if (en && awake) begin
                 if_amplitude = rf_amplitude * 10.0 ** (conversion_gain_db(mode, code, rf_frequency) / 20.0);
-                if_valid = 1'b1;
+                if_valid = !settling;
             end else begin
                 if_amplitude = 0.0;
                 if_valid = 1'b0;
@@ -70,17 +78,46 @@ module siemix #(
         int ticket;
         ticket = wake_ticket;
         #(wake_delay_s * NS_PER_S);
-        if (ticket == wake_ticket && en === 1'b1)
+        if (ticket == wake_ticket && en === 1'b1) begin
+            // A level held from time zero raised no event on mode, so it is taken here.
+            if (mode === 1'b0 || mode === 1'b1)
+                held_mode = mode;
             awake = 1'b1;
+        end
     endtask
 
     always @(en, loaded) begin
         wake_ticket = wake_ticket + 1;
+        mode_ticket = mode_ticket + 1;
+        settling = 1'b0;
         awake = 1'b0;
         if (loaded && en === 1'b1)
             fork
                 wake_after_delay;
             join_none
+    end
+
+    // MODE CHANGE
+    task automatic settle_after_delay(input int entered);
+        int ticket;
+        ticket = mode_ticket;
+        #(mode_delay_s[entered] * NS_PER_S);
+        if (ticket == mode_ticket)
+            settling = 1'b0;
+    endtask
+
+    always @(mode) begin
+        if (mode === 1'b0 || mode === 1'b1) begin
+            if (awake && mode != held_mode) begin
+                mode_ticket = mode_ticket + 1;
+                settling = mode_delay_s[mode] > 0.0;
+                if (settling)
+                    fork
+                        settle_after_delay(mode);
+                    join_none
+            end
+            held_mode = mode;
+        end
     end
 
     // PARAMETER FILE
@@ -93,6 +130,7 @@ module siemix #(
     int line_number;
     bit seen_lo;
     bit seen_wake;
+    bit seen_mode_delay [0:1];
     bit seen_q [0:1];
     bit seen_mixer [0:1];
     bit seen_balun [0:1][0:15];
@@ -232,6 +270,16 @@ module siemix #(
                 $fatal(1, "siemix: %s line %0d: wake-up delay must not be negative", path, line_number);
             wake_delay_s = value;
             seen_wake = 1;
+        end else if (key == "mode_delay_s") begin
+            expect_fields(key, 3);
+            read_mode(1, m);
+            read_number(2, value);
+            if (seen_mode_delay[m])
+                duplicate({"mode_delay_s ", field(1)});
+            if (value < 0.0)
+                $fatal(1, "siemix: %s line %0d: mode-change delay must not be negative", path, line_number);
+            mode_delay_s[m] = value;
+            seen_mode_delay[m] = 1;
         end else if (key == "q") begin
             expect_fields(key, 3);
             read_mode(1, m);
@@ -274,6 +322,8 @@ module siemix #(
         if (!seen_wake)
             $fatal(1, "siemix: %s has no wake_delay_s entry", path);
         foreach (seen_q[m]) begin
+            if (!seen_mode_delay[m])
+                $fatal(1, "siemix: %s has no mode_delay_s %s entry", path, m == HG ? "hg" : "lp");
             if (!seen_q[m])
                 $fatal(1, "siemix: %s has no q %s entry", path, m == HG ? "hg" : "lp");
             if (!seen_mixer[m])

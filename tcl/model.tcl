@@ -3,8 +3,9 @@ package require Tcl 8.6
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable modes {hg lp}
-    variable keys {lo_frequency_hz wake_delay_s q mixer_gain_db balun}
-    variable figures {model_gain_hg_db model_gain_lp_db model_fc_hg_mhz model_fc_lp_mhz model_wake_us}
+    variable keys {lo_frequency_hz wake_delay_s mode_delay_s q mixer_gain_db balun}
+    variable figures {model_gain_hg_db model_gain_lp_db model_fc_hg_mhz model_fc_lp_mhz model_wake_us
+        model_mode_hg_us model_mode_lp_us}
 }
 
 # Plain decimal or scientific notation, as the model reads it, so Inf and NaN are refused.
@@ -46,7 +47,7 @@ proc model::write_params {path params} {
     foreach key {lo_frequency_hz wake_delay_s} {
         lappend lines "$key [number [dict get $params $key] $key]"
     }
-    foreach key {q mixer_gain_db} {
+    foreach key {mode_delay_s q mixer_gain_db} {
         foreach mode $modes {
             if {![dict exists [dict get $params $key] $mode]} {
                 error "missing parameter $key $mode"
@@ -105,18 +106,18 @@ proc model::read_params {path} {
         }
         set rest [lrange $fields 1 end]
         switch -- [lindex $fields 0] {
-            lo_frequency_hz - wake_delay_s - q - mixer_gain_db - balun {
+            lo_frequency_hz - wake_delay_s - mode_delay_s - q - mixer_gain_db - balun {
                 set key [lindex $fields 0]
             }
             default {
                 error "$where: unknown key \"[lindex $fields 0]\""
             }
         }
-        set expected [dict get {lo_frequency_hz 1 wake_delay_s 1 q 2 mixer_gain_db 2 balun 4} $key]
+        set expected [dict get {lo_frequency_hz 1 wake_delay_s 1 mode_delay_s 2 q 2 mixer_gain_db 2 balun 4} $key]
         if {[llength $rest] != $expected} {
             error "$where: $key takes [expr {$expected + 1}] fields, found [llength $fields]"
         }
-        if {$key in {q mixer_gain_db balun}} {
+        if {$key in {mode_delay_s q mixer_gain_db balun}} {
             set mode [lindex $rest 0]
             if {$mode ni $modes} {
                 error "$where: unknown mode \"$mode\", use hg or lp"
@@ -127,7 +128,7 @@ proc model::read_params {path} {
                 set entry [list $key]
                 set value [number [lindex $rest 0] $where]
             }
-            q - mixer_gain_db {
+            mode_delay_s - q - mixer_gain_db {
                 set entry [list $key $mode]
                 set value [number [lindex $rest 1] $where]
             }
@@ -141,7 +142,7 @@ proc model::read_params {path} {
         }
         switch -- $key {
             lo_frequency_hz { set bad [expr {$value <= 0.0}] }
-            wake_delay_s { set bad [expr {$value < 0.0}] }
+            wake_delay_s - mode_delay_s { set bad [expr {$value < 0.0}] }
             q { set bad [expr {$value <= 0.0}] }
             mixer_gain_db { set bad 0 }
             balun { set bad [expr {[lindex $value 1] <= 0.0}] }
@@ -158,7 +159,7 @@ proc model::read_params {path} {
         }
     }
     foreach mode $modes {
-        foreach key {q mixer_gain_db} {
+        foreach key {mode_delay_s q mixer_gain_db} {
             if {![dict exists $params $key $mode]} {
                 error "$path has no $key $mode entry"
             }
@@ -200,7 +201,7 @@ proc model::compile {dir image sources} {
     return [file join [file normalize $dir] $image]
 }
 
-# The five figures of a driver run. A FATAL or ERROR line voids the run.
+# The seven figures of a driver run. A FATAL or ERROR line voids the run.
 proc model::figures {output} {
     variable figures
     foreach line [split $output \n] {

@@ -45,7 +45,7 @@ proc model_test::conversion_gain_db {params mode code f} {
 # Every value of a parameter dict, in file order
 proc model_test::values {params} {
     set values [list [dict get $params lo_frequency_hz] [dict get $params wake_delay_s]]
-    foreach key {q mixer_gain_db} {
+    foreach key {mode_delay_s q mixer_gain_db} {
         lappend values [dict get $params $key hg] [dict get $params $key lp]
     }
     foreach mode {hg lp} {
@@ -84,6 +84,11 @@ proc model_test::agree {path code_hg code_lp} {
             [dict get $figures model_fc_${mode}_mhz] 0.1]
     }
     lappend result [near [expr {[dict get $params wake_delay_s] * 1e6}] [dict get $figures model_wake_us] 1e-6]
+    foreach mode {hg lp} {
+        lappend result [near [expr {[dict get $params mode_delay_s $mode] * 1e6}] \
+            [dict get $figures model_mode_${mode}_us] 1e-6]
+    }
+    return $result
 }
 
 # WRITE_PARAMS AND READ_PARAMS
@@ -103,14 +108,14 @@ test params-2 {write then read back round-trips at full precision} -body {
     model_test::same [model::read_params $path] $params
 } -result 1
 
-test params-3 {written file holds exactly the 38 entries} -body {
+test params-3 {written file holds exactly the 40 entries} -body {
     set path [file join [model_test::scratch] count.params]
     model::write_params $path [model::read_params $model_test::good]
     set fh [open $path]
     set lines [split [string trim [read $fh]] \n]
     close $fh
     list [llength $lines] [lindex $lines 0] [lindex $lines end]
-} -result {38 {lo_frequency_hz 1571328000.0} {balun lp 15 13.77 1454330000.0}}
+} -result {40 {lo_frequency_hz 1571328000.0} {balun lp 15 13.77 1454330000.0}}
 
 test params-4 {missing key fails} -body {
     model::write_params [file join [model_test::scratch] x.params] \
@@ -137,7 +142,7 @@ test params-7 {value that is not a number fails} -body {
 
 test params-8 {garbled file fails to read} -body {
     model::read_params [file join $model_test::cases model_garbled.params]
-} -returnCodes error -match glob -result {*line 6 is not a number: "four"}
+} -returnCodes error -match glob -result {*line 8 is not a number: "four"}
 
 test params-9 {file missing a balun line fails to read} -body {
     model::read_params [file join $model_test::cases model_missing_balun.params]
@@ -145,38 +150,80 @@ test params-9 {file missing a balun line fails to read} -body {
 
 test params-10 {duplicate line fails to read} -body {
     model::read_params [file join $model_test::cases model_duplicate.params]
-} -returnCodes error -match glob -result {*line 13: second balun hg 3 entry}
+} -returnCodes error -match glob -result {*line 15: second balun hg 3 entry}
+
+test params-11 {mode delays round-trip as a dict of both modes} -body {
+    set params [model::read_params $model_test::good]
+    set before [dict get $params mode_delay_s]
+    dict set params mode_delay_s {hg 3.25e-7 lp 1.0e-8}
+    set path [file join [model_test::scratch] mode.params]
+    model::write_params $path $params
+    set fh [open $path]
+    set lines [lsearch -all -inline [split [read $fh] \n] mode_delay_s*]
+    close $fh
+    list $before [dict get [model::read_params $path] mode_delay_s] $lines
+} -result {{hg 2e-7 lp 1.2e-7} {hg 3.25e-7 lp 1e-8} {{mode_delay_s hg 3.25e-7} {mode_delay_s lp 1e-8}}}
+
+test params-12 {mode delay of one mode missing fails to write} -body {
+    set params [model::read_params $model_test::good]
+    dict unset params mode_delay_s hg
+    model::write_params [file join [model_test::scratch] x.params] $params
+} -returnCodes error -result {missing parameter mode_delay_s hg}
+
+test params-13 {mode delays missing altogether fail to write} -body {
+    model::write_params [file join [model_test::scratch] x.params] \
+        [dict remove [model::read_params $model_test::good] mode_delay_s]
+} -returnCodes error -result {missing parameter mode_delay_s}
+
+test params-14 {file missing the lp mode delay fails to read} -body {
+    model::read_params [model_test::edited {^mode_delay_s lp .*$} ""]
+} -returnCodes error -match glob -result {*has no mode_delay_s lp entry}
+
+test params-15 {negative mode delay fails to read} -body {
+    model::read_params [model_test::edited {^mode_delay_s hg .*$} "mode_delay_s hg -1e-9"]
+} -returnCodes error -match glob -result {*line 3: mode_delay_s hg is out of range: -1e-9}
+
+test params-16 {second mode delay for one mode fails to read} -body {
+    model::read_params [model_test::edited {^mode_delay_s lp .*$} "mode_delay_s lp 0.12e-6\nmode_delay_s lp 0.15e-6"]
+} -returnCodes error -match glob -result {*line 5: second mode_delay_s lp entry}
+
+test params-17 {mode delay without a mode fails to read} -body {
+    model::read_params [model_test::edited {^mode_delay_s hg .*$} "mode_delay_s 0.2e-6"]
+} -returnCodes error -match glob -result {*line 3: mode_delay_s takes 3 fields, found 2}
 
 # DRIVE
 
 # hg code 6: 19.60 + 7.0 - 10 log10(1 + (2 * 8.2 * -0.15 / 1575.57)^2) = 26.59999 dB
 # lp code 7: 14.33 + 4.0 - 10 log10(1 + (2 * 7.8 * 10.79 / 1564.63)^2) = 18.28002 dB
-test drive-1 {good file gives the gain and centre worked out by hand} -body {
+test drive-1 {good file gives the gain, centre and delays worked out by hand} -body {
     set figures [model::drive [model_test::scratch] $model_test::good 6 7]
     list [model_test::near 26.59999 [dict get $figures model_gain_hg_db] 0.01] \
         [model_test::near 18.28002 [dict get $figures model_gain_lp_db] 0.01] \
         [model_test::near 1575.57 [dict get $figures model_fc_hg_mhz] 0.1] \
         [model_test::near 1564.63 [dict get $figures model_fc_lp_mhz] 0.1] \
-        [model_test::near 0.35 [dict get $figures model_wake_us] 1e-6]
-} -result {1 1 1 1 1}
+        [model_test::near 0.35 [dict get $figures model_wake_us] 1e-6] \
+        [model_test::near 0.2 [dict get $figures model_mode_hg_us] 1e-6] \
+        [model_test::near 0.12 [dict get $figures model_mode_lp_us] 1e-6]
+} -result {1 1 1 1 1 1 1}
 
 test drive-2 {good file agrees with its own Lorentzian at other codes} -body {
     model_test::agree $model_test::good 4 9
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test drive-3 {figures follow a written file at the end codes} -body {
     set params [model::read_params $model_test::good]
     dict set params wake_delay_s 1.25e-6
     dict set params q lp 5.5
     dict set params mixer_gain_db hg 6.2
+    dict set params mode_delay_s {hg 0.045e-6 lp 0.4e-6}
     set path [file join [model_test::scratch] written.params]
     model::write_params $path $params
     model_test::agree $path 0 15
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
-test drive-4 {drive returns exactly the five figures} -body {
+test drive-4 {drive returns exactly the seven figures} -body {
     lsort [dict keys [model::drive [model_test::scratch] $model_test::good 6 6]]
-} -result {model_fc_hg_mhz model_fc_lp_mhz model_gain_hg_db model_gain_lp_db model_wake_us}
+} -result {model_fc_hg_mhz model_fc_lp_mhz model_gain_hg_db model_gain_lp_db model_mode_hg_us model_mode_lp_us model_wake_us}
 
 test drive-5 {missing parameter file fails} -body {
     model::drive [model_test::scratch] [file join $model_test::cases model_none.params] 6 6
@@ -184,7 +231,7 @@ test drive-5 {missing parameter file fails} -body {
 
 test drive-6 {garbled parameter file fails} -body {
     model::drive [model_test::scratch] [file join $model_test::cases model_garbled.params] 6 6
-} -returnCodes error -match glob -result {*line 6: "four" is not a number*}
+} -returnCodes error -match glob -result {*line 8: "four" is not a number*}
 
 test drive-7 {file missing one balun line fails} -body {
     model::drive [model_test::scratch] [file join $model_test::cases model_missing_balun.params] 6 6
@@ -192,7 +239,7 @@ test drive-7 {file missing one balun line fails} -body {
 
 test drive-8 {duplicate line fails} -body {
     model::drive [model_test::scratch] [file join $model_test::cases model_duplicate.params] 6 6
-} -returnCodes error -match glob -result {*line 13: second balun hg 3 entry*}
+} -returnCodes error -match glob -result {*line 15: second balun hg 3 entry*}
 
 test drive-9 {unknown key fails} -body {
     model::drive [model_test::scratch] [model_test::edited {^q lp .*$} "q lp 7.8\nq_lp 7.8"] 6 6
@@ -226,17 +273,36 @@ test drive-16 {code outside 0 to 15 fails before compiling} -body {
     model::drive [model_test::scratch] $model_test::good 16 6
 } -returnCodes error -result {code_hg is not a code from 0 to 15: "16"}
 
+test drive-17 {file missing the hg mode delay fails} -body {
+    model::drive [model_test::scratch] [model_test::edited {^mode_delay_s hg .*$} ""] 6 6
+} -returnCodes error -match glob -result {*has no mode_delay_s hg entry*}
+
+test drive-18 {negative mode delay fails} -body {
+    model::drive [model_test::scratch] [model_test::edited {^mode_delay_s lp .*$} "mode_delay_s lp -1e-9"] 6 6
+} -returnCodes error -match glob -result {*line 4: mode-change delay must not be negative*}
+
+test drive-19 {second mode delay for one mode fails} -body {
+    model::drive [model_test::scratch] [model_test::edited {^mode_delay_s hg .*$} "mode_delay_s hg 0.2e-6\nmode_delay_s hg 0.3e-6"] 6 6
+} -returnCodes error -match glob -result {*line 4: second mode_delay_s hg entry*}
+
+test drive-20 {zero mode delay keeps the output live through the edge} -body {
+    set figures [model::drive [model_test::scratch] [model_test::edited {^mode_delay_s lp .*$} "mode_delay_s lp 0"] 6 6]
+    list [dict get $figures model_mode_lp_us] [model_test::near 0.2 [dict get $figures model_mode_hg_us] 1e-6]
+} -result {0.0 1}
+
 # FIGURES
 
 set model_test::printed "model_gain_hg_db = 26.599989
 model_gain_lp_db = 18.280025
 model_fc_hg_mhz = 1575.570000
 model_fc_lp_mhz = 1564.630000
-model_wake_us = 0.350000"
+model_wake_us = 0.350000
+model_mode_hg_us = 0.200000
+model_mode_lp_us = 0.120000"
 
-test figures-1 {five printed figures are read} -body {
+test figures-1 {seven printed figures are read} -body {
     model::figures $model_test::printed
-} -result {model_gain_hg_db 26.599989 model_gain_lp_db 18.280025 model_fc_hg_mhz 1575.57 model_fc_lp_mhz 1564.63 model_wake_us 0.35}
+} -result {model_gain_hg_db 26.599989 model_gain_lp_db 18.280025 model_fc_hg_mhz 1575.57 model_fc_lp_mhz 1564.63 model_wake_us 0.35 model_mode_hg_us 0.2 model_mode_lp_us 0.12}
 
 test figures-2 {missing figure fails} -body {
     model::figures [regsub -line {^model_fc_lp_mhz.*$} $model_test::printed {}]
@@ -245,6 +311,14 @@ test figures-2 {missing figure fails} -body {
 test figures-3 {figure printed twice fails} -body {
     model::figures "$model_test::printed\nmodel_wake_us = 0.4"
 } -returnCodes error -result {model_drive printed 2 model_wake_us lines, expected 1}
+
+test figures-6 {missing mode figure fails} -body {
+    model::figures [regsub -line {^model_mode_hg_us.*$} $model_test::printed {}]
+} -returnCodes error -result {model_drive printed 0 model_mode_hg_us lines, expected 1}
+
+test figures-7 {mode figure printed twice fails} -body {
+    model::figures "$model_test::printed\nmodel_mode_lp_us = 0.12"
+} -returnCodes error -result {model_drive printed 2 model_mode_lp_us lines, expected 1}
 
 test figures-4 {figure that is not a number fails} -body {
     model::figures [string map {26.599989 nan} $model_test::printed]

@@ -10,6 +10,8 @@ module siemix_tb;
     // Copied from tests/cases/model_good.params, so that a parser fault cannot hide itself.
     localparam real LO_HZ = 1571.328e6;
     localparam real WAKE_NS = 350.0;
+    localparam real MODE_HG_NS = 200.0;             // lp to hg
+    localparam real MODE_LP_NS = 120.0;             // hg to lp
     localparam real RF_HZ = 1575.42e6;
     localparam real RF_AMPLITUDE = 1.0e-3;
     int centre_codes [0:2] = '{0, 7, 15};          // codes of the centre-gain cases
@@ -151,9 +153,17 @@ module siemix_tb;
         if (if_valid === 1'b1 || if_amplitude != 0.0)
             woke = 1'b1;
 
+    // Set by a watcher that sees if_valid rise, as the IF amplitude stays up through a mode change.
+    bit settled;
+
+    always @(if_valid)
+        if (if_valid === 1'b1)
+            settled = 1'b1;
+
     // CASES
     initial begin
         realtime rise;
+        realtime flip;
         real centre [0:2];
         real low_gain;
         real high_gain;
@@ -224,14 +234,21 @@ module siemix_tb;
               $sformatf("hg %.4f dB (expected %.4f), lp %.4f dB (expected %.4f)", high_gain,
                         expected_gain_db(HG, 6, RF_HZ), low_gain, expected_gain_db(LP, 6, RF_HZ)));
 
-        // a change while awake takes effect at once
+        // a change while awake sets the gain at once
         apply(HG, 6, centre_hz[LP][11]);
         mode = LP;
         code = 11;
         #0.001;
         target = balun_gain_db[LP][11] + mixer_gain_db[LP];
-        check(is_live() && magnitude(gain_db() - target) <= 0.01, "mode and code change take effect at once",
-              $sformatf("%.4f dB, expected %.4f dB", gain_db(), target));
+        check(if_valid === 1'b0 && magnitude(gain_db() - target) <= 0.01, "mode and code change set the gain at once",
+              $sformatf("if_valid %b, %.4f dB, expected %.4f dB", if_valid, gain_db(), target));
+        #(MODE_LP_NS);
+        code = 4;
+        #0.001;
+        target = expected_gain_db(LP, 4, centre_hz[LP][11]);
+        check(is_live() && magnitude(gain_db() - target) <= 0.01, "a code change alone takes effect at once",
+              $sformatf("if_valid %b, %.4f dB, expected %.4f dB", if_valid, gain_db(), target));
+        code = 11;
 
         // IF frequency
         ok = 1;
@@ -288,6 +305,104 @@ module siemix_tb;
         #1;
         check(ok && is_live(), "a brief drop of en while awake restarts the wake-up",
               $sformatf("live early %b, live after the delay %b", !ok, is_live()));
+
+        // mode change, from a settled path at code 6 and 1575.42 MHz
+        apply(HG, 6, RF_HZ);
+        #(MODE_HG_NS + 10.0);
+
+        // hg to lp while awake
+        mode = LP;
+        flip = $realtime;
+        #0.5;
+        target = expected_gain_db(LP, 6, RF_HZ);
+        check(if_valid === 1'b0 && magnitude(gain_db() - target) <= 0.01, "lp gain at once after a hg-to-lp edge",
+              $sformatf("if_valid %b, %.4f dB, expected %.4f dB", if_valid, gain_db(), target));
+        #(MODE_LP_NS - 1.0);
+        check(if_valid === 1'b0, "if_valid low just before the lp mode delay",
+              $sformatf("live %.3f ns after the edge", $realtime - flip));
+        #1;
+        check(is_live(), "live just after the lp mode delay",
+              $sformatf("if_valid %b %.3f ns after the edge", if_valid, $realtime - flip));
+
+        // lp to hg while awake
+        #10;
+        mode = HG;
+        flip = $realtime;
+        #0.5;
+        target = expected_gain_db(HG, 6, RF_HZ);
+        check(if_valid === 1'b0 && magnitude(gain_db() - target) <= 0.01, "hg gain at once after a lp-to-hg edge",
+              $sformatf("if_valid %b, %.4f dB, expected %.4f dB", if_valid, gain_db(), target));
+        #(MODE_HG_NS - 1.0);
+        check(if_valid === 1'b0, "if_valid low just before the hg mode delay",
+              $sformatf("live %.3f ns after the edge", $realtime - flip));
+        #1;
+        check(is_live(), "live just after the hg mode delay",
+              $sformatf("if_valid %b %.3f ns after the edge", if_valid, $realtime - flip));
+
+        // second mode edge inside the wait
+        #10;
+        settled = 1'b0;
+        mode = LP;
+        #(MODE_LP_NS / 2.0);
+        mode = HG;
+        #(MODE_HG_NS - 0.5);
+        ok = !settled;
+        #1;
+        target = expected_gain_db(HG, 6, RF_HZ);
+        check(ok && is_live() && magnitude(gain_db() - target) <= 0.01,
+              "a second mode edge restarts the wait for the mode now selected",
+              $sformatf("live early %b, live after the hg delay %b, %.4f dB", !ok, is_live(), gain_db()));
+
+        // en drop during the mode wait
+        #10;
+        mode = LP;
+        #(MODE_LP_NS / 2.0);
+        en = 1'b0;
+        #20;
+        woke = 1'b0;
+        en = 1'b1;
+        #(WAKE_NS - 0.5);
+        ok = !woke;
+        #1;
+        check(ok && is_live(), "an en drop cancels the mode wait and the wake-up delay follows",
+              $sformatf("live early %b, live after the wake-up delay %b", !ok, is_live()));
+
+        // mode edge while powered down
+        #10;
+        en = 1'b0;
+        #20;
+        woke = 1'b0;
+        mode = HG;
+        #(MODE_HG_NS + 10.0);
+        check(!woke && is_dead(), "a mode edge while powered down leaves the output dead",
+              $sformatf("if_valid %b, if_amplitude %g", if_valid, if_amplitude));
+        en = 1'b1;
+        #(WAKE_NS - 0.5);
+        ok = !woke;
+        #1;
+        check(ok && is_live(), "after a mode edge while powered down, live at the wake-up delay",
+              $sformatf("live early %b, live after the wake-up delay %b", !ok, is_live()));
+
+        // mode edge while waking
+        // The edge comes 20 ns before the path wakes, so a mode wait started here would outlast the wake-up.
+        #10;
+        en = 1'b0;
+        #20;
+        woke = 1'b0;
+        en = 1'b1;
+        #(WAKE_NS - 20.0);
+        mode = LP;
+        #19.5;
+        ok = !woke;
+        #1;
+        target = expected_gain_db(LP, 6, RF_HZ);
+        check(ok && is_live() && magnitude(gain_db() - target) <= 0.01,
+              "a mode edge while waking leaves the wake-up delay as it is",
+              $sformatf("live early %b, live after the wake-up delay %b, %.4f dB", !ok, is_live(), gain_db()));
+
+        // The unknown-input case below returns mode from Z to HG, which must not count as an edge.
+        mode = HG;
+        #(MODE_HG_NS + 10.0);
 
         // reset test
         watching = 1'b0;
