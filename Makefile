@@ -7,23 +7,24 @@ CONFIG := signoff/siemix.toml
 # Every corner and crossing, with the block benches; the rows are those of CONFIG.
 ALL_CORNERS := bench/crossings.toml
 BLOCKS := siemix_balun siemix_bank siemix_mixer
-BENCHES := conv s11 nf phase wake mixer_op mixer_lo ring bank
+BENCHES := conv s11 nf phase wake mixer_op mixer_lo ring bank pd_leak
 MODES := hg lp
 
 # CORNERS
 # A process name stands for every locked corner of that process.
 LOCKED := tt ss_hot ss_cold ff_cold
 CROSSINGS := ff_hot_wcs ss_hot_bcs ff_cold_wcs ss_cold_bcs
+LEAKAGE := ff_hot_high
 corners_tt := tt
 corners_ss := ss_hot ss_cold
 corners_ff := ff_cold
-CORNER_LIST = $(or $(corners_$(CORNER)),$(filter $(CORNER),$(LOCKED) $(CROSSINGS)))
+CORNER_LIST = $(or $(corners_$(CORNER)),$(filter $(CORNER),$(LOCKED) $(CROSSINGS) $(LEAKAGE)))
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
 # Benches that cover both modes in one run, and the high-gain-only noise figure
-ifneq ($(filter $(BENCH),mixer_op mixer_lo ring bank),)
+ifneq ($(filter $(BENCH),mixer_op mixer_lo ring bank pd_leak),)
   NAME := $(BENCH)
 else
   NAME := $(BENCH)_$(MODE)
@@ -49,7 +50,7 @@ tune: pex
 
 check-args:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)', use one of: $(BENCHES)"; exit 2;; esac
-	@if [ -z "$(CORNER_LIST)" ]; then echo "unknown corner '$(CORNER)', use tt, ss, ff or one of: $(LOCKED) $(CROSSINGS)"; exit 2; fi
+	@if [ -z "$(CORNER_LIST)" ]; then echo "unknown corner '$(CORNER)', use tt, ss, ff or one of: $(LOCKED) $(CROSSINGS) $(LEAKAGE)"; exit 2; fi
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "unknown mode '$(MODE)', use hg or lp"; exit 2;; esac
 	@if [ "$(BENCH)" = nf ] && [ "$(MODE)" != hg ]; then echo "the nf bench runs in high gain only"; exit 2; fi
 	@if [ -n "$(CODE)" ]; then \

@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl sim.tcl]
+source [file join $root tcl tune.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {hg lp}} {
@@ -39,19 +40,24 @@ if {$code ne ""} {
     puts "code forced to $code, no trim search"
     set seconds 0.0
 } else {
-    lassign [sim::trim_search $dir "conv $mode trim search" \
-        [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0 vlo=$vlo]] responses seconds
-    set codes {}
-    set centres {}
-    dict for {c response} $responses {
-        set fc [dict get $response fc]
-        lappend codes $c
-        lappend centres $fc
+    set trim [sim::tuned_code $dir "conv $mode trim search" \
+        [list hgmode=$hgmode rfamp=$rf_amplitude enstart=1 ten=0 vlo=$vlo]]
+    set seconds [dict get $trim seconds]
+    set code [dict get $trim code]
+    set c 0
+    foreach fc [dict get $trim centres] {
         puts [format "trim code %2d centre %.1f MHz" $c [expr {$fc / 1e6}]]
+        incr c
     }
-    set code [measure::trim_pick $codes $centres $sim::f_rf]
-    set fc [lindex $centres $code]
-    puts [format "fc_mhz = %.2f" [expr {$fc / 1e6}]]
+    puts [format "fc_mhz = %.2f" [expr {[lindex [dict get $trim centres] $code] / 1e6}]]
+}
+
+# TUNE RECORD
+# A committed record whose code differs from this run's is stale.
+if {[catch {tune::recorded_code $env(SIGNOFF_CORNER) $mode} recorded]} {
+    puts "no code difference: $recorded"
+} else {
+    puts "code_record_diff = [expr {$code - $recorded}]"
 }
 
 # TRANSIENT AT THE TUNED CODE

@@ -34,18 +34,15 @@ set far_ac_db [dict create]
 foreach {mode hgmode} $modes {
     set mode_dir [file join $dir ac_$mode]
     file mkdir $mode_dir
-    lassign [sim::trim_search $mode_dir "model $mode balun AC" [params $hgmode]] responses seconds
+    set trim [sim::tuned_code $mode_dir "model $mode balun AC" [params $hgmode]]
+    set responses [dict get $trim responses]
     set entries {}
-    set centres {}
-    set qs {}
     dict for {code response} $responses {
         lappend entries [list [measure::gain_db [dict get $response peak] 1.0] [dict get $response fc]]
-        lappend centres [dict get $response fc]
-        lappend qs [dict get $response q]
     }
     dict set balun $mode $entries
-    dict set q $mode [measure::mean $qs]
-    set code [measure::trim_pick [lsort -integer [dict keys $responses]] $centres $sim::f_rf]
+    dict set q $mode [measure::mean [dict get $trim qs]]
+    set code [dict get $trim code]
     dict set tuned $mode $code
     dict set far $mode [expr {$code >= 8 ? 0 : 15}]
 
@@ -57,40 +54,10 @@ foreach {mode hgmode} $modes {
         $mode $code [dict get $far $mode] [dict get $q $mode]]
 }
 
-# BIAS-ONLY WAKE-UP
-# No RF and no LO: the chip starts powered down and en rises at 50 ns. The delay runs
-# from en crossing half supply until every bias line, and the gate nodes that charge
-# through rsil behind them, stays within 10 mV of its final value. That is about 1 dB of
-# gain in the stage each one feeds.
-set wake_stop 1.5e-6
-set bias_nodes {vb1 vcas vrf vtail lgin xmixer.gatep xmixer.gaten}
-set wake_delays {}
-foreach {mode hgmode} $modes {
-    set saves [list v(en)]
-    foreach node $bias_nodes {
-        lappend saves v(xdut.$node)
-    }
-    set control [list "save [join $saves]" "tran 1n $wake_stop 0 1n" "linearize" \
-        "wrdata wake_$mode.dat [join $saves]" "rusage totalcputime"]
-    sim::write [file join $dir wake_$mode.sp] [sim::chip_deck "model $mode bias wake-up" \
-        [list code=0 hgmode=$hgmode rfamp=0 rfac=0 enstart=0 ten=50n loamp=0 vlo=$vlo] [join $control \n]]
-    sim::run $dir wake_$mode.sp
-    set data [measure::read_wrdata [file join $dir wake_$mode.dat]]
-    set times [dict get $data time]
-    set t_en [measure::crossing $times [dict get $data v(en)] [expr {$env(SIGNOFF_VDD) / 2.0}]]
-    set settled $t_en
-    foreach node $bias_nodes {
-        set t_node [measure::settling_time $times [dict get $data v(xdut.$node)] 10e-3]
-        set settled [expr {max($settled, $t_node)}]
-    }
-    lappend wake_delays [expr {$settled - $t_en}]
-    puts [format "%s bias lines settled %.3f us after en" $mode [expr {($settled - $t_en) * 1e6}]]
-}
-set wake_delay [measure::worst $wake_delays max]
-
 # CHAIN TRANSIENTS
 # Per mode, one run at the far code fits the mixer gain and one at the tuned code is the
-# reference, so the model is judged at a code that it was not fitted on.
+# reference, so the model is judged at a code that it was not fitted on. The tuned runs
+# also give the settled gain of each mode for the mode transient.
 set decks {}
 foreach {mode hgmode} $modes {
     foreach {run code} [list far [dict get $far $mode] tuned [dict get $tuned $mode]] {
@@ -100,12 +67,32 @@ foreach {mode hgmode} $modes {
         lappend decks chain_${mode}_$run.sp
     }
 }
-# Two at a time: signoff runs the four corners at once, and more ngspice runs than
-# cores cut the machine's throughput by half.
-set logs [dict create]
-foreach {first second} $decks {
-    set logs [dict merge $logs [sim::run_parallel $dir [list $first $second]]]
-}
+
+# WAKE-UP AND MODE CHANGES
+# From power-down in high gain at its tuned code, en rises at 50 ns. The mode pin drops
+# to low power 0.8 us after en, and the code moves to the low-power tuned code with it,
+# then both step back 0.6 us later, and the run ends 0.6 us after that. Each stretch
+# leaves its last four windows more than 70 ns after its edge, which every locked corner
+# needs to settle within 0.2 dB.
+set t_en 50e-9
+set t_flip [expr {$t_en + 0.8e-6}]
+set t_back [expr {$t_flip + 0.6e-6}]
+set t_stop [expr {$t_back + 0.6e-6}]
+set control [list \
+    "save v(rf) v(ifp) v(ifn) v(en) v(mode)" \
+    "tran $sim::step $t_stop 0 $sim::max_step" \
+    "linearize" \
+    "let vif = v(ifp)-v(ifn)" \
+    "wrdata modes.dat v(rf) vif v(en) v(mode)" \
+    "rusage totalcputime"]
+sim::write [file join $dir modes.sp] [sim::chip_deck "model wake-up and mode changes" \
+    [list code=[dict get $tuned hg] mcode=[dict get $tuned lp] hgmode=1 rfamp=$rf_amplitude rfac=0 \
+        enstart=0 ten=$t_en tflip=$t_flip tback=$t_back vlo=$vlo] [join $control \n]]
+
+# The long mode transient in one lane, the four chain transients in sequence in another:
+# signoff runs the four corners at once, and more ngspice runs than cores cut the
+# machine's throughput by half.
+set logs [sim::run_parallel $dir [list modes.sp $decks]]
 
 set chain [dict create]
 foreach deck $decks {
@@ -113,12 +100,32 @@ foreach deck $decks {
     dict set chain $name [sim::chain_gain [measure::read_wrdata [file join $dir $name.dat]]]
 }
 
+# The windows read against the available source voltage, as the chain gains do.
+set data [measure::read_wrdata [file join $dir modes.dat]]
+set times [dict get $data time]
+set source {}
+foreach value [dict get $data v(rf)] {
+    lappend source [expr {$value / 2.0}]
+}
+set half [expr {$env(SIGNOFF_VDD) / 2.0}]
+set edges [list [measure::crossing $times [dict get $data v(en)] $half]]
+foreach {from to} [list $t_en $t_back $t_back $t_stop] {
+    lassign [measure::window $times [dict get $data v(mode)] $from $to] span_times span_values
+    lappend edges [measure::crossing $span_times $span_values $half]
+}
+set settled [dict create]
+foreach name {wake lp hg} mode {hg lp hg} edge $edges stop [list $t_flip $t_back $t_stop] {
+    dict set settled $name [measure::edge_settling $times $source [dict get $data vif] \
+        $sim::f_rf $sim::f_if $sim::t_if $edge $stop [dict get $chain chain_${mode}_tuned]]
+}
+
 # MODEL PARAMETERS
 set mixer [dict create]
 foreach {mode hgmode} $modes {
     dict set mixer $mode [expr {[dict get $chain chain_${mode}_far] - [dict get $far_ac_db $mode]}]
 }
-set parameters [dict create lo_frequency_hz $sim::f_lo wake_delay_s $wake_delay \
+set parameters [dict create lo_frequency_hz $sim::f_lo wake_delay_s [dict get $settled wake] \
+    mode_delay_s [dict create hg [dict get $settled hg] lp [dict get $settled lp]] \
     q $q mixer_gain_db $mixer balun $balun]
 set parameter_file [file join $dir siemix.params]
 model::write_params $parameter_file $parameters
@@ -136,10 +143,15 @@ foreach {mode hgmode} $modes {
     puts [format "model_fc_%s_mhz = %.2f" $mode [dict get $figures model_fc_${mode}_mhz]]
     puts [format "code_%s = %d" $mode [dict get $tuned $mode]]
 }
-puts [format "model_wake_us = %.4f" [dict get $figures model_wake_us]]
+puts [format "wake_us = %.4f" [expr {[dict get $settled wake] * 1e6}]]
+puts [format "mode_lp_us = %.4f" [expr {[dict get $settled lp] * 1e6}]]
+puts [format "mode_hg_us = %.4f" [expr {[dict get $settled hg] * 1e6}]]
+foreach name {model_wake_us model_mode_lp_us model_mode_hg_us} {
+    puts [format "%s = %.4f" $name [dict get $figures $name]]
+}
 puts [format "gain_error_db = %.3f" [measure::worst $errors max]]
 set seconds 0.0
 foreach log [dict values $logs] {
     set seconds [expr {$seconds + [sim::seconds $log]}]
 }
-puts [format "ngspice run time of the chain transients %.1f s" $seconds]
+puts [format "ngspice run time of the transients %.1f s" $seconds]

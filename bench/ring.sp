@@ -30,14 +30,12 @@ foreach code 0 15
     * INPUT IMPEDANCE PAST FT
     ac dec 40 1e8 2e11
     wrdata zin_{$code}_{$level}.dat v(rfin)
-  end
 
-  * RING-DOWN IN HIGH GAIN, WHERE GM IS HIGHEST, 2 PS STEPS
-  alterparam hgmode=1
-  reset
-  tran 1e-12 21.6e-9 0 2e-12
-  linearize
-  wrdata ring_{$code}.dat v(xdut.outp) v(xdut.outn) v(xdut.vcas)
+    * RING-DOWN, 2 PS STEPS
+    tran 1e-12 21.6e-9 0 2e-12
+    linearize
+    wrdata ring_{$code}_{$level}.dat v(xdut.outp) v(xdut.outn) v(xdut.vcas)
+  end
 end
 
 * run time for the bench table

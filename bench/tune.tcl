@@ -23,37 +23,19 @@ set vlo [sim::lo_common_mode $parameters]
 
 # TRIM SEARCH
 if {[catch {
-    sim::trim_search $env(SIGNOFF_DIR) "tune $mode trim search" \
-        [list hgmode=$hgmode rfamp=0 enstart=1 ten=0 vlo=$vlo]
-} result]} {
-    puts stderr "trim search failed: $result"
-    exit 1
-}
-lassign $result responses seconds
-
-set codes {}
-set centres {}
-set qs {}
-for {set c 0} {$c < 16} {incr c} {
-    if {![dict exists $responses $c]} {
-        puts stderr "the trim search returned no response for code $c"
-        exit 1
-    }
-    lappend codes $c
-    lappend centres [dict get $responses $c fc]
-    lappend qs [dict get $responses $c q]
-}
-
-# FIGURES
-if {[catch {
-    set code [measure::trim_pick $codes $centres $sim::f_rf]
+    set trim [sim::tuned_code $env(SIGNOFF_DIR) "tune $mode trim search" \
+        [list hgmode=$hgmode rfamp=0 enstart=1 ten=0 vlo=$vlo]]
+    set code [dict get $trim code]
+    set centres [dict get $trim centres]
+    set qs [dict get $trim qs]
     set room [tune::room $centres $code $sim::f_rf]
     lassign [measure::tuning $centres] range step
 } message]} {
-    puts stderr "trim figures failed: $message"
+    puts stderr "trim search failed: $message"
     exit 1
 }
 
+# FIGURES
 set fc [lindex $centres $code]
 puts "code = $code"
 puts "room_low_codes = [dict get $room low_codes]"
@@ -69,4 +51,4 @@ for {set c 0} {$c < 16} {incr c} {
 for {set c 0} {$c < 16} {incr c} {
     puts [format "q_c%d = %.3f" $c [lindex $qs $c]]
 }
-puts [format "ngspice run time %.1f s" $seconds]
+puts [format "ngspice run time %.1f s" [dict get $trim seconds]]

@@ -15,9 +15,9 @@ through by hand and with operating points. The reading found the two faults
 now listed under R17 and the 12-times bleed answers both. Findings R18 to R27
 came from a review of the signed-off core, which ran 30 mismatch samples of the
 mixer's operating point on the extracted core and conv at three LO common
-modes, and from a reading of the revised plan. R18, R19, R23, R24 and R25 are
-entered below with their fixes; R20 to R22, R26 and R27 belong to later work
-and are entered when it is built.
+modes, and from a reading of the revised plan. R18, R19 and R22 to R27 are
+entered below with their fixes. R20 and R21 belong to later work and are
+entered when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,8 @@ and are entered when it is built.
      - minor (a missing check)
      - A ring-down transient with 2 ps steps at codes 0 and 15 in both modes,
        with charge kicks into both tank ends together, in antiphase, outp
-       alone and vcas, and the input impedance swept to 300 GHz.
+       alone and vcas, and the input impedance swept to 200 GHz in both
+       modes.
      - Own rows ``ring_decay`` (every ring keeps at most half its amplitude
        over 3 ns) and ``input_real_part`` (positive) in the balun's
        configuration at tt, ss_hot and ff_cold.
@@ -238,6 +239,27 @@ and are entered when it is built.
        centre of the window common to all of them.
      - ``doc/lo_window.md`` (``make window``); tcltests ``parameters-*``,
        ``bench_parameters-1`` and ``lo_common_mode-*``.
+   * - R22
+     - The phase, s11, nf and wake decks ran at a fixed code 9 while the tuned
+       code spans 2 to 10 over the corners. Power-down current was never run
+       at ff, 85 C and 1.32 V, its worst leakage case. The ring-down ran in
+       high gain only. The model's wake-up delay was bias settling (0.29 us
+       at tt) against the chain's 1 dB wake-up of 0.43 us, and no bench
+       changed mode while running.
+     - minor
+     - s11, phase, nf and wake are command benches (``bench/tuned.tcl``)
+       that pick their code by the trim search of ``conv`` at their own
+       corner, mode and sample. A 0.1 us en-low deck, ``pd_leak``, runs at
+       ff_hot_high in the mixer's configuration, and the ring-down runs in
+       both modes. The model bench's own transient starts from power-down in
+       high gain, drops to low power 0.8 us after en and steps back 0.6 us
+       later. Its 1 dB wake-up and both mode-change times are the model's
+       delays, and the model holds ``if_valid`` low for the mode delay after
+       a mode edge.
+     - Own rows ``pd_leak_hg`` and ``pd_leak_lp`` (ff_hot_high),
+       ``ring_decay`` in both modes, ``wake_chain_hg``, ``mode_change_lp``
+       and ``mode_change_hg`` at every locked corner; the model testbench's
+       mode-change cases; tcltests ``edge_settling-*``.
    * - R23
      - The tail's Vds is vrf less the RF pair's Vgs, and vrf came from one
        0.25/0.13 um diode with 22 mV of threshold sigma against 33 mV of
@@ -269,3 +291,26 @@ and are entered when it is built.
      - Own ``window_*`` rows in the mixer's configuration, and tcltest
        ``lo_common_mode-4``, which keeps their levels 50 mV from the stated
        value.
+   * - R26
+     - The revised plan took the decks' codes from the tune records, which
+       ``make tune`` writes outside CI. A record one code stale (13 to 20 MHz)
+       would leave the phase, s11, nf and wake rows passing off tune as the
+       tank moves.
+     - major
+     - No bench reads a record. Each runs the 16-code trim search itself
+       (``sim::tuned_code``, a few seconds of AC), and ``conv`` prints the
+       difference between its code and the committed record's.
+     - Own rows ``tune_record_hg`` and ``tune_record_lp`` (difference zero)
+       at the four locked corners; tcltests ``recorded_code-*``.
+   * - R27
+     - In the planned L5 mode the input's series resonance of LG, LS, CB,
+       CEX and Cgs, tuned to 1575.42 MHz, leaves about -67 ohm of reactance
+       at 1176.45 MHz, so S11 would be -5.1 to -5.6 dB with a band capacitor
+       across the tank alone.
+     - major (L5 mode)
+     - The L5 mode also switches a capacitance across gate and source that
+       raises the input's series capacitance by the same factor of 1.8 as
+       the tank's, with its off state and switch noise shown in the L1 S11
+       and noise rows.
+     - S11 rows at every corner in both bands once the L5 mode is built;
+       not run yet, because the L5 mode is not built.

@@ -681,14 +681,14 @@ proc datasheet::gnuplot {script out variables} {
 
 # Model parameters: the model bench's own file from the sign-off run when there is one,
 # else a fit in the same format from the gain_curve runs and the mixer_lo gains at tt.
-proc datasheet::model_parameters {signoff_dir gain_dir plot_dir mixer_gains wake_s} {
+proc datasheet::model_parameters {signoff_dir gain_dir plot_dir mixer_gains wake_s mode_delays} {
     variable root
     variable modes
     set path [file join $signoff_dir siemix spec model tt siemix.params]
     if {[file exists $path]} {
         return [list $path [model::read_params $path] "parameters from the model bench of the sign-off run at tt"]
     }
-    set params [dict create lo_frequency_hz $sim::f_lo wake_delay_s $wake_s]
+    set params [dict create lo_frequency_hz $sim::f_lo wake_delay_s $wake_s mode_delay_s $mode_delays]
     foreach mode $modes level {1 0} {
         set pairs {}
         set qs {}
@@ -819,7 +819,11 @@ proc datasheet::main {arguments} {
         dict set chain $mode [value_at $main gain_$mode tt]
     }
     set wake_s [expr {1e-6 * max([value_at $main wake_hg tt], [value_at $main wake_lp tt])}]
-    lassign [model_parameters $signoff_dir $gain_dir $plot_dir $mixer_gains $wake_s] params_path params model_source
+    set mode_delays [dict create]
+    foreach mode $modes {
+        dict set mode_delays $mode [expr {1e-6 * [value_at $main mode_change_$mode tt]}]
+    }
+    lassign [model_parameters $signoff_dir $gain_dir $plot_dir $mixer_gains $wake_s $mode_delays] params_path params model_source
 
     # The curves are the formula in Tcl, so the model itself is run in Icarus on the same
     # file and must agree with it at the tuned codes.

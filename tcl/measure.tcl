@@ -511,6 +511,30 @@ proc measure::wake_time {windows final_db t_en {tolerance 1.0} {settle 0.2}} {
     return $wake
 }
 
+# Time from an edge at t_edge until the gain of one-period windows, sliding in quarter
+# periods from the edge, stays within tolerance of final_db, judged on the record up to
+# t_stop. Used for each stretch between the mode edges of one transient, so the last
+# windows before t_stop decide the settling test of wake_time.
+proc measure::edge_settling {times vin vout fin fout period t_edge t_stop final_db {tolerance 1.0}} {
+    set t_edge [Number t_edge $t_edge]
+    set t_stop [Number t_stop $t_stop]
+    if {$t_stop <= $t_edge} {
+        Fail "stop $t_stop is not after the edge at $t_edge"
+    }
+    set times [NumberList times $times]
+    if {[llength $vin] != [llength $times] || [llength $vout] != [llength $times]} {
+        Fail "times, vin and vout differ in length"
+    }
+    set last -1
+    foreach t $times {
+        if {$t > $t_stop} { break }
+        incr last
+    }
+    set windows [window_gains [lrange $times 0 $last] [lrange $vin 0 $last] [lrange $vout 0 $last] \
+        $fin $fout $period [expr {$period / 4.0}] $t_edge]
+    return [wake_time $windows $final_db $t_edge $tolerance]
+}
+
 # OPERATING MARGINS
 
 # Smallest Vds minus Vdsat over every sample of every device, in the unit of the inputs.

@@ -113,15 +113,22 @@ proc sim::run {dir deck} {
     return $text
 }
 
-# Runs several decks in dir at once, one ngspice thread each, and returns a dict of deck
-# to log. Every deck is checked as sim::run checks one.
-proc sim::run_parallel {dir decks} {
+# Runs several lanes of decks in dir at once, one ngspice thread each, and returns a dict
+# of deck to log. A lane is one deck or a list of decks run one after another. Every deck
+# is checked as sim::run checks one.
+proc sim::run_parallel {dir lanes} {
     spiceinit $dir
     set script {}
-    foreach deck $decks {
-        set name [file rootname $deck]
-        file delete -force [file join $dir $name.status]
-        lappend script "(ngspice -b '$deck' > '$name.log' 2>&1; echo \$? > '$name.status') &"
+    set decks {}
+    foreach lane $lanes {
+        set steps {}
+        foreach deck $lane {
+            set name [file rootname $deck]
+            file delete -force [file join $dir $name.status]
+            lappend steps "ngspice -b '$deck' > '$name.log' 2>&1; echo \$? > '$name.status'"
+            lappend decks $deck
+        }
+        lappend script "([join $steps {; }]) &"
     }
     lappend script wait
     exec -ignorestderr sh -c "cd '$dir' || exit 1\n[join $script \n]"
@@ -320,8 +327,8 @@ proc sim::find_devices {path subckt model nets} {
 
 # A deck of the whole chip in its bench fixture, for command benches run by signoff.
 # params is a list of name=value pairs; they follow the fixture, so they also replace
-# its defaults (vlo).
-proc sim::chip_deck {title params control} {
+# its defaults (vlo). netlist holds any further netlist lines.
+proc sim::chip_deck {title params control {netlist_lines {}}} {
     variable root
     variable blocks
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -350,6 +357,7 @@ proc sim::chip_deck {title params control} {
         ".include [file join $root bench fixture.sp]" \
         ".param [join $params]" \
         ".options reltol=1e-4 method=gear noopiter" \
+        {*}$netlist_lines \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -378,6 +386,28 @@ proc sim::trim_search {dir title params} {
         dict set responses $c [measure::resonance [dict get $data frequency] [dict get $data balun]]
     }
     return [list $responses $seconds]
+}
+
+# TUNED CODE
+# The trim of every bench that runs at the tuned code: the balun's AC response at the 16
+# codes, and the code whose centre lies nearest the RF frequency. Returns a dict of code,
+# the centres and loaded Qs by code, the responses and the run time.
+proc sim::tuned_code {dir title params} {
+    variable f_rf
+    lassign [trim_search $dir $title $params] responses seconds
+    set codes {}
+    set centres {}
+    set qs {}
+    for {set c 0} {$c < 16} {incr c} {
+        if {![dict exists $responses $c]} {
+            error "the trim search returned no response for code $c"
+        }
+        lappend codes $c
+        lappend centres [dict get $responses $c fc]
+        lappend qs [dict get $responses $c q]
+    }
+    return [dict create code [measure::trim_pick $codes $centres $f_rf] centres $centres \
+        qs $qs responses $responses seconds $seconds]
 }
 
 # The RF pair and tail of the mixer, found by their nets in the netlist that signoff supplies.

@@ -150,6 +150,26 @@ proc tune::record {corner mode setting figures source} {
     return [join $lines \n]
 }
 
+# The code of the committed record of one corner and mode.
+proc tune::recorded_code {corner mode {dir {}}} {
+    variable root
+    if {$dir eq ""} {
+        set dir [file join $root doc]
+    }
+    set path [file join $dir tune_${corner}_$mode.md]
+    if {![file isfile $path]} {
+        error "no tune record $path"
+    }
+    set text [Read $path]
+    if {[regexp -all -line {^\| Code picked \|} $text] != 1} {
+        error "$path holds no single code line"
+    }
+    if {![regexp -line {^\| Code picked \| ([0-9]+) \(} $text -> code] || $code > 15} {
+        error "$path gives no code from 0 to 15"
+    }
+    return [scan $code %d]
+}
+
 # CORNER AND MODE LISTS
 # Each argument is a comma or space separated list of names.
 proc tune::names {text known what} {

@@ -15,6 +15,10 @@ proc scratch {} {
     return $dir
 }
 
+proc near {expected actual tolerance} {
+    expr {abs($expected - $actual) <= $tolerance}
+}
+
 proc write_file {path text} {
     set fh [open $path w]
     puts -nonewline $fh $text
@@ -100,7 +104,7 @@ test lo_common_mode-4 {every window row sits exactly 50 mV from the stated LO co
 test bench_parameters-1 {every command bench refuses a parameter it does not use} -body {
     set result {}
     foreach command {{bench/conv.tcl hg} bench/mixer_op.tcl bench/mixer_lo.tcl bench/model.tcl
-                     {bench/tune.tcl hg} bench/cascade_noise.tcl bench/rules.tcl} {
+                     {bench/tune.tcl hg} bench/cascade_noise.tcl bench/rules.tcl {bench/tuned.tcl wake lp}} {
         set dir [scratch]
         set status [with_signoff [list DIR $dir HEADER $dir/none NETLIST $dir/none CORNER tt VDD 1.2 NOKIT 1] {
             catch {exec tclsh {*}[lreplace $command 0 0 [file join $root [lindex $command 0]]] 2>@1} output
@@ -108,7 +112,7 @@ test bench_parameters-1 {every command bench refuses a parameter it does not use
         lappend result [list [lindex $command 0] $status [regexp {does not use the parameter nokit} $output]]
     }
     set result
-} -result {{bench/conv.tcl 1 1} {bench/mixer_op.tcl 1 1} {bench/mixer_lo.tcl 1 1} {bench/model.tcl 1 1} {bench/tune.tcl 1 1} {bench/cascade_noise.tcl 1 1} {bench/rules.tcl 1 1}}
+} -result {{bench/conv.tcl 1 1} {bench/mixer_op.tcl 1 1} {bench/mixer_lo.tcl 1 1} {bench/model.tcl 1 1} {bench/tune.tcl 1 1} {bench/cascade_noise.tcl 1 1} {bench/rules.tcl 1 1} {bench/tuned.tcl 1 1}}
 
 # SIM::TAIL
 
@@ -222,6 +226,23 @@ test run_parallel-3 {a missing deck fails} -body {
     sim::run_parallel $dir {absent.sp}
 } -returnCodes error -match glob -result {*absent.sp*}
 
+test run_parallel-4 {a lane runs its decks one after another and each log comes back} -body {
+    set dir [scratch]
+    foreach {name level} {one 1 two 2 three 3} {
+        write_file [file join $dir $name.sp] "* $name\nr1 a 0 1k\nv1 a 0 $level\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    }
+    set logs [sim::run_parallel $dir {{one.sp two.sp} three.sp}]
+    list [lsort [dict keys $logs]] [regexp {v\(a\) = 2} [dict get $logs two.sp]] \
+        [expr {[file mtime [file join $dir two.status]] >= [file mtime [file join $dir one.status]]}]
+} -result {{one.sp three.sp two.sp} 1 1}
+
+test run_parallel-5 {a broken deck inside a lane is named} -body {
+    set dir [scratch]
+    write_file [file join $dir good.sp] "* good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    write_file [file join $dir broken.sp] "* broken\nx1 a 0 nokit_resistor\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    sim::run_parallel $dir {{good.sp broken.sp}}
+} -returnCodes error -match regexp -result {broken\.sp}
+
 # SIM::CHECK_LOG
 
 test check_log-1 {a singular matrix that gmin stepping clears leaves the run standing} -body {
@@ -311,6 +332,57 @@ test post-nf-1 {added noise equal to the source noise reads 3.01 dB, largest sou
     unset ::env(SIGNOFF_DIR)
     set result
 } -result {0 1 m1 36.0 0 1 lg 36.0}
+
+test tuned-1 {an unknown bench or mode is refused with its usage} -body {
+    set result {}
+    foreach arguments {{nf lp} {gain hg} {s11}} {
+        lappend result [catch {exec tclsh [file join $root bench tuned.tcl] {*}$arguments 2>@1} output] \
+            [regexp {^usage:} $output]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# Power-down records of 100 ns at the benches' 20 samples an RF period, with en at level
+# and a supply current of idd plus a ripple at the LO frequency, which the 96 whole LO
+# periods of the mean take away.
+proc pd_record {path idd {en 0.0}} {
+    set lines [list " time v(en) idd"]
+    for {set k 0} {$k <= 3151} {incr k} {
+        set t [expr {$k / 1575.42e6 / 20}]
+        lappend lines " $t $en [expr {$idd + 2e-6 * sin(2 * acos(-1) * 1571.328e6 * $t)}]"
+    }
+    write_file $path "[join $lines \n]\n"
+}
+
+test post-pd_leak-1 {each mode reads its own mean current, in uA} -body {
+    set dir [scratch]
+    pd_record [file join $dir pd_1.dat] 0.5e-6
+    pd_record [file join $dir pd_0.dat] 0.25e-6
+    set env(SIGNOFF_DIR) $dir
+    lassign [post pd_leak] status output
+    unset env(SIGNOFF_DIR)
+    list $status [regexp {idd_pd_hg_ua = (\S+)} $output -> hg] [near 0.5 $hg 1e-3] \
+        [regexp {idd_pd_lp_ua = (\S+)} $output -> lp] [near 0.25 $lp 1e-3]
+} -result {0 1 1 1 1}
+
+test post-pd_leak-2 {a record with en high fails} -body {
+    set dir [scratch]
+    pd_record [file join $dir pd_1.dat] 0.5e-6 1.2
+    pd_record [file join $dir pd_0.dat] 0.5e-6
+    set env(SIGNOFF_DIR) $dir
+    lassign [post pd_leak] status output
+    unset env(SIGNOFF_DIR)
+    list $status [regexp {en is not low} $output]
+} -result {1 1}
+
+test post-pd_leak-3 {a missing low-power record fails} -body {
+    set dir [scratch]
+    pd_record [file join $dir pd_1.dat] 0.5e-6
+    set env(SIGNOFF_DIR) $dir
+    lassign [post pd_leak] status output
+    unset env(SIGNOFF_DIR)
+    list $status [regexp {idd_pd_lp_ua =} $output]
+} -result {1 0}
 
 test post-1 {an unknown post fails} -body {
     lindex [post nothing] 0

@@ -538,6 +538,50 @@ test wake_time-8 {settled before enable fails} -body {
     measure::wake_time {{1e-6 14.0} {1.1e-6 14.0} {1.2e-6 14.0} {1.3e-6 14.0}} 14.0 2e-6
 } -returnCodes error -match glob -result {*no wake-up*}
 
+# EDGE_SETTLING
+
+# Gain of 20 dB before t = 4 and 6.02 dB after, at vin 7 Hz and vout 1 Hz, with the output
+# moving to its new level with a 0.3 time constant.
+proc mode_record {} {
+    lassign [sampled 512 [expr {1.0 / 64}] 0.0 {expr {$t}}] times
+    set vin {}
+    set vout {}
+    foreach t $times {
+        set level [expr {$t < 4.0 ? 10.0 : 2.0 + 8.0 * exp(-($t - 4.0) / 0.3)}]
+        lappend vin [expr {0.01 * cos(2 * acos(-1) * 7 * $t)}]
+        lappend vout [expr {0.01 * $level * cos(2 * acos(-1) * $t + 0.3)}]
+    }
+    return [list $times $vin $vout]
+}
+
+test edge_settling-1 {the second stretch settles to 6 dB three steps and one window after its edge} -body {
+    lassign [mode_record] times vin vout
+    # A window's level is about the mean of the envelope over it: 2.44 (7.7 dB) for the
+    # window from 4.5 and 2.20 (6.8 dB) for the one from 4.75, which ends at 5.75.
+    set settled [measure::edge_settling $times $vin $vout 7 1 1.0 4.0 7.99 [expr {20 * log10(2.0)}]]
+    near 1.75 $settled 1e-9
+} -result 1
+
+test edge_settling-2 {the first stretch alone is settled from its first window} -body {
+    lassign [mode_record] times vin vout
+    near 1.0 [measure::edge_settling $times $vin $vout 7 1 1.0 0.0 4.0 20.0] 1e-9
+} -result 1
+
+test edge_settling-3 {a stretch judged against the other stretch's gain fails} -body {
+    lassign [mode_record] times vin vout
+    measure::edge_settling $times $vin $vout 7 1 1.0 4.0 7.99 20.0
+} -returnCodes error -match glob -result {*still settling*}
+
+test edge_settling-4 {a stop before the edge fails} -body {
+    lassign [mode_record] times vin vout
+    measure::edge_settling $times $vin $vout 7 1 1.0 4.0 3.0 20.0
+} -returnCodes error -match glob -result {*not after the edge*}
+
+test edge_settling-5 {a stretch too short for four windows fails} -body {
+    lassign [mode_record] times vin vout
+    measure::edge_settling $times $vin $vout 7 1 1.0 4.0 5.5 6.02
+} -returnCodes error -match glob -result {*at least 4*}
+
 # SATURATION_MARGIN
 
 test saturation_margin-1 {smallest margin over devices and samples, in either order} -body {

@@ -114,6 +114,40 @@ test record-3 {the table holds every code} -body {
     list [record_line $text 0] [record_line $text 15]
 } -result {{| 0 | 1640.00 | 7.10 |} {| 15 | 1420.00 | 5.60 |}}
 
+# RECORDED_CODE
+
+set record_dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] siemix_tune_test_[pid]]
+file mkdir $record_dir
+
+proc write_record {corner mode text} {
+    set fh [open [file join $::record_dir tune_${corner}_$mode.md] w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+test recorded_code-1 {the code of a written record reads back, by corner and mode} -body {
+    set figures [tune::figures [case_text tune_command.log]]
+    set header [tune::setting [case_text tune_header.spice]]
+    write_record tt hg [tune::record tt hg $header $figures "commit 0000000"]
+    dict set figures code 11
+    write_record tt lp [tune::record tt lp $header $figures "commit 0000000"]
+    list [tune::recorded_code tt hg $record_dir] [tune::recorded_code tt lp $record_dir]
+} -result {3 11}
+
+test recorded_code-2 {a missing record fails} -body {
+    tune::recorded_code ss_hot hg $record_dir
+} -returnCodes error -match glob -result {no tune record *tune_ss_hot_hg.md}
+
+test recorded_code-3 {a garbled code fails} -body {
+    write_record ss_cold hg "| Code picked | l1 (centre 1575.00 MHz) | | |\n"
+    tune::recorded_code ss_cold hg $record_dir
+} -returnCodes error -match glob -result {*gives no code*}
+
+test recorded_code-4 {two code lines fail} -body {
+    write_record ff_cold hg "| Code picked | 3 (centre 1575.00 MHz) | | |\n| Code picked | 4 (centre 1560.00 MHz) | | |\n"
+    tune::recorded_code ff_cold hg $record_dir
+} -returnCodes error -match glob -result {*no single code line*}
+
 # NAMES
 
 test names-1 {commas or spaces, repeats dropped} -body {
@@ -128,4 +162,5 @@ test names-3 {an empty list fails} -body {
     tune::names " , " $tune::modes mode
 } -returnCodes error -result {no mode given}
 
+file delete -force $record_dir
 cleanupTests
