@@ -172,12 +172,7 @@ proc cascade::main {} {
     variable method
     variable assumptions
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set: run this bench through signoff"
-        }
-    }
-    set dir $env(SIGNOFF_DIR)
+    set dir [sim::signoff_dir]
     set parameters [sim::parameters {vlo code}]
     set vlo [sim::lo_common_mode $parameters]
     set loamp 0.3                   ;# LO peak of the fixture, each side

@@ -11,13 +11,10 @@ if {$mode ni {hg lp}} {
     exit 2
 }
 set hgmode [expr {$mode eq "hg" ? 1 : 0}]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this bench through signoff"
-        exit 2
-    }
+if {[catch {sim::signoff_dir} dir]} {
+    puts stderr $dir
+    exit 2
 }
-set dir $env(SIGNOFF_DIR)
 if {[catch {sim::parameters {code vlo}} parameters]} {
     puts stderr "conv: $parameters"
     exit 2

@@ -5,13 +5,10 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl sim.tcl]
 source [file join $root tcl model.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this bench through signoff"
-        exit 2
-    }
+if {[catch {sim::signoff_dir} dir]} {
+    puts stderr $dir
+    exit 2
 }
-set dir $env(SIGNOFF_DIR)
 if {[catch {sim::parameters {vlo}} parameters]} {
     puts stderr "model: $parameters"
     exit 2
@@ -41,7 +38,7 @@ foreach {mode hgmode} $modes {
         lappend entries [list [measure::gain_db [dict get $response peak] 1.0] [dict get $response fc]]
     }
     dict set balun $mode $entries
-    dict set q $mode [measure::mean [dict get $trim qs]]
+    dict set q $mode [measure::mean [sim::trim_qs $trim]]
     set code [dict get $trim code]
     dict set tuned $mode $code
     dict set far $mode [expr {$code >= 8 ? 0 : 15}]

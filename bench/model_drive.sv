@@ -49,9 +49,27 @@ module model_drive;
         return value;
     endfunction
 
+    // Time in us from start until if_valid is 1, which must come within TIMEOUT_NS. The rise
+    // is stamped as it happens, so an output that never dropped reads zero.
+    realtime live_since = 0.0;
+    always @(posedge if_valid)
+        live_since = $realtime;
+
+    task automatic await_live(input realtime start, input string what, output real elapsed_us);
+        fork
+            wait (if_valid === 1'b1);
+            #(TIMEOUT_NS);
+        join_any
+        disable fork;
+        if (if_valid !== 1'b1)
+            $fatal(1, "model_drive: output not live %.0f ns after %s", TIMEOUT_NS, what);
+        elapsed_us = live_since > start ? (live_since - start) / 1.0e3 : 0.0;
+    endtask
+
     // WAKE-UP AND GAIN AT 1575.42 MHZ
     task automatic measure_gain(input int m, input int c);
         realtime rise;
+        real elapsed_us;
         mode = m;
         code = c;
         rf_frequency = RF_HZ;
@@ -62,14 +80,8 @@ module model_drive;
 
         rise = $realtime;
         en = 1'b1;
-        fork
-            wait (if_valid === 1'b1);
-            #(TIMEOUT_NS);
-        join_any
-        disable fork;
-        if (if_valid !== 1'b1)
-            $fatal(1, "model_drive: %s output not live %.0f ns after en rose", mode_name(m), TIMEOUT_NS);
-        wake_us[m] = ($realtime - rise) / 1.0e3;
+        await_live(rise, {"en rose in ", mode_name(m)}, elapsed_us);
+        wake_us[m] = elapsed_us;
 
         #1;
         if (!(if_amplitude > 0.0))
@@ -119,6 +131,7 @@ module model_drive;
     task automatic measure_mode_change(input int m, input int c);
         realtime flip;
         real level;
+        real elapsed_us;
         code = c;
         rf_frequency = RF_HZ;
         #1;
@@ -127,20 +140,16 @@ module model_drive;
 
         flip = $realtime;
         mode = m;
-        #0;                                         // lets the model act on the edge first
+        // One picosecond lets the model act on the edge first, where #0 would race with it.
+        #0.001;
         level = if_amplitude > 0.0 ? 20.0 * $log10(if_amplitude / rf_amplitude) : -999.0;
         if (level < gain_db[m] - 1.0e-6 || level > gain_db[m] + 1.0e-6)
             $fatal(1, "model_drive: gain %.6f dB just after entering %s, settled %.6f dB",
                    level, mode_name(m), gain_db[m]);
 
-        fork
-            wait (if_valid === 1'b1);
-            #(TIMEOUT_NS);
-        join_any
-        disable fork;
-        if (if_valid !== 1'b1)
-            $fatal(1, "model_drive: output not live %.0f ns after entering %s", TIMEOUT_NS, mode_name(m));
-        mode_us[m] = ($realtime - flip) / 1.0e3;
+        // Icarus drops an output argument bound straight to an array element.
+        await_live(flip, {"entering ", mode_name(m)}, elapsed_us);
+        mode_us[m] = elapsed_us;
     endtask
 
     initial begin

@@ -8,11 +8,9 @@ if {[llength $argv] != 1 || $mode ni {hg lp}} {
     puts stderr "usage: tclsh bench/tune.tcl hg|lp"
     exit 2
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this bench through signoff"
-        exit 2
-    }
+if {[catch {sim::signoff_dir} dir]} {
+    puts stderr $dir
+    exit 2
 }
 set hgmode [expr {$mode eq "hg" ? 1 : 0}]
 if {[catch {sim::parameters {vlo}} parameters]} {
@@ -23,11 +21,11 @@ set vlo [sim::lo_common_mode $parameters]
 
 # TRIM SEARCH
 if {[catch {
-    set trim [sim::tuned_code $env(SIGNOFF_DIR) "tune $mode trim search" \
+    set trim [sim::tuned_code $dir "tune $mode trim search" \
         [list hgmode=$hgmode rfamp=0 enstart=1 ten=0 vlo=$vlo]]
     set code [dict get $trim code]
     set centres [dict get $trim centres]
-    set qs [dict get $trim qs]
+    set qs [sim::trim_qs $trim]
     set room [tune::room $centres $code $sim::f_rf]
     lassign [measure::tuning $centres] range step
 } message]} {

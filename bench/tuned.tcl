@@ -9,13 +9,10 @@ if {[llength $argv] != 2 || ![dict exists $benches $bench] || $mode ni [dict get
     puts stderr "usage: tclsh bench/tuned.tcl s11|phase|wake hg|lp, or nf hg"
     exit 2
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this bench through signoff"
-        exit 2
-    }
+if {[catch {sim::signoff_dir} dir]} {
+    puts stderr $dir
+    exit 2
 }
-set dir $env(SIGNOFF_DIR)
 if {[catch {
     set parameters [sim::parameters {code vlo}]
     set code [sim::forced_code $parameters]

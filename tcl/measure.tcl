@@ -353,10 +353,9 @@ proc measure::peak_frequency {freqs mags} {
     return [expr {-$b / (2.0 * $a)}]
 }
 
-# Centre, peak and loaded Q of one resonance. The peak is the parabola vertex of the
-# three points around the largest, and the half-power edges are interpolated linearly
-# between the points that straddle them.
-proc measure::resonance {freqs mags} {
+# Centre and height of a response's peak, from the parabola through the three points
+# around the largest.
+proc measure::peak {freqs mags} {
     set fc [peak_frequency $freqs $mags]
     set peak [PeakIndex $mags]
     lassign [lrange $freqs $peak-1 $peak+1] x0 x1 x2
@@ -364,6 +363,16 @@ proc measure::resonance {freqs mags} {
     set top [expr {$y0 * ($fc - $x1) * ($fc - $x2) / (($x0 - $x1) * ($x0 - $x2)) \
         + $y1 * ($fc - $x0) * ($fc - $x2) / (($x1 - $x0) * ($x1 - $x2)) \
         + $y2 * ($fc - $x0) * ($fc - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+    return [dict create fc $fc peak $top]
+}
+
+# Centre, peak and loaded Q of one resonance. The half-power edges are interpolated
+# linearly between the points that straddle them.
+proc measure::resonance {freqs mags} {
+    set result [peak $freqs $mags]
+    set fc [dict get $result fc]
+    set top [dict get $result peak]
+    set peak [PeakIndex $mags]
     set half [expr {$top / sqrt(2.0)}]
 
     set edges {}

@@ -48,6 +48,16 @@ proc sim::parameters {accepted} {
     return $result
 }
 
+# The run folder of a command bench, once signoff has set up its run.
+proc sim::signoff_dir {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set: run this bench through signoff"
+        }
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
 # A bank code forced by the code parameter, or nothing when the run leaves it out.
 proc sim::forced_code {parameters} {
     if {![dict exists $parameters code]} {
@@ -369,6 +379,8 @@ proc sim::chip_deck {title params control {netlist_lines {}}} {
 # The balun's AC response across the tank ends at every code, from one deck in dir. The
 # source is 1 V open circuit, so the available voltage is 0.5 V and the gain is the
 # response over 0.5. Returns a dict of code to {fc peak q low high}, with the run time.
+# A response that does not fall to half power within the sweep keeps its centre and peak,
+# and the reason in place of q, low and high, because the pick needs the centre alone.
 proc sim::trim_search {dir title params} {
     set control {}
     for {set c 0} {$c < 16} {incr c} {
@@ -383,7 +395,12 @@ proc sim::trim_search {dir title params} {
     set responses [dict create]
     for {set c 0} {$c < 16} {incr c} {
         set data [measure::read_wrdata [file join $dir trim_$c.dat]]
-        dict set responses $c [measure::resonance [dict get $data frequency] [dict get $data balun]]
+        set freqs [dict get $data frequency]
+        set mags [dict get $data balun]
+        if {[catch {measure::resonance $freqs $mags} response]} {
+            set response [dict merge [measure::peak $freqs $mags] [dict create q_error $response]]
+        }
+        dict set responses $c $response
     }
     return [list $responses $seconds]
 }
@@ -391,23 +408,33 @@ proc sim::trim_search {dir title params} {
 # TUNED CODE
 # The trim of every bench that runs at the tuned code: the balun's AC response at the 16
 # codes, and the code whose centre lies nearest the RF frequency. Returns a dict of code,
-# the centres and loaded Qs by code, the responses and the run time.
+# the centres by code, the responses and the run time.
 proc sim::tuned_code {dir title params} {
     variable f_rf
     lassign [trim_search $dir $title $params] responses seconds
     set codes {}
     set centres {}
-    set qs {}
     for {set c 0} {$c < 16} {incr c} {
         if {![dict exists $responses $c]} {
             error "the trim search returned no response for code $c"
         }
         lappend codes $c
         lappend centres [dict get $responses $c fc]
-        lappend qs [dict get $responses $c q]
     }
     return [dict create code [measure::trim_pick $codes $centres $f_rf] centres $centres \
-        qs $qs responses $responses seconds $seconds]
+        responses $responses seconds $seconds]
+}
+
+# The loaded Q of every code of a trim search, or the reason that one has none.
+proc sim::trim_qs {trim} {
+    set qs {}
+    dict for {c response} [dict get $trim responses] {
+        if {[dict exists $response q_error]} {
+            error "code $c: [dict get $response q_error]"
+        }
+        lappend qs [dict get $response q]
+    }
+    return $qs
 }
 
 # The RF pair and tail of the mixer, found by their nets in the netlist that signoff supplies.

@@ -243,6 +243,16 @@ test run_parallel-5 {a broken deck inside a lane is named} -body {
     sim::run_parallel $dir {{good.sp broken.sp}}
 } -returnCodes error -match regexp -result {broken\.sp}
 
+# SIM::TRIM_QS
+
+test trim_qs-1 {the loaded Q of every code, in code order} -body {
+    sim::trim_qs {responses {0 {fc 1.7e9 peak 5 q 6.5} 1 {fc 1.6e9 peak 5 q 7.5}}}
+} -result {6.5 7.5}
+
+test trim_qs-2 {a code without a half-power edge is named with its reason} -body {
+    sim::trim_qs {responses {0 {fc 1.7e9 peak 5 q 6.5} 1 {fc 2.0e9 peak 8 q_error {the response does not fall to half power on the high side within the sweep}}}}
+} -returnCodes error -result {code 1: the response does not fall to half power on the high side within the sweep}
+
 # SIM::CHECK_LOG
 
 test check_log-1 {a singular matrix that gmin stepping clears leaves the run standing} -body {

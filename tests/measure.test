@@ -377,6 +377,17 @@ test resonance-4 {no half-power edge above the peak fails} -body {
     measure::resonance $freqs $mags
 } -returnCodes error -match glob -result {*high side*}
 
+test peak-1 {centre and height of a broad peak with no half-power edge in the sweep} -body {
+    lassign [lorentzian 8.65 2.03e9 2.0 1.0e9 2.2e9 4e6] freqs mags
+    set r [measure::peak $freqs $mags]
+    list [near 2.03e9 [dict get $r fc] 0.2e6] [near 8.65 [dict get $r peak] 0.01] [dict exists $r q]
+} -result {1 1 0}
+
+test peak-2 {a peak on the edge of the sweep fails} -body {
+    lassign [lorentzian 8.65 2.3e9 2.0 1.0e9 2.2e9 4e6] freqs mags
+    measure::peak $freqs $mags
+} -returnCodes error -match glob -result {*edge of the sweep*}
+
 test resonance-5 {a garbled magnitude fails} -body {
     measure::resonance {1 2 3 4 5} {1 2 x 2 1}
 } -returnCodes error -match glob -result {*not a number*}

@@ -89,11 +89,13 @@ The stated LO common mode is the centre of the window common to every corner and
 
 Gain is the DFT at 4.092 MHz of v(ifp) - v(ifn) over half the DFT at 1575.42 MHz of the source's open-circuit voltage, both over one IF period after 50 ns of settling (one IF period is exactly 385 RF and 384 LO periods, so it is coherent at RF, LO, IF and the sum product). The source is 2 mV open circuit, so a matched pin sees 1 mV. The gain is referred to the available source voltage and not to the pin, so that a poor input match costs gain as it does in the system (review finding R9). The conv benches also print `gain_pin_db`, referred to the pin voltage.
 
-The noise figure is taken with the source resistor noiseless, so that .noise returns only the noise the circuit adds, and the source noise is set at 290 K. Wake-up follows the sliding-window method of the review table, with the final gain from a steady transient of 50 ns and one IF period, and a run from power-down that ends 0.85 us after en, and the wake benches also print the supply current with en low, averaged over 96 LO periods before en rises. The mixer's headroom under LO drive (`mixer_lo`) takes Vds from the node voltages over one IF period and Vdsat from the operating point just before it, because the kit's OSDI device quantities keep their operating-point values in a transient. `mixer_op` prints Vds minus Vdsat of every mixer device at balance, then runs 16 LO periods of LO drive with no RF after 25 ns of settling and prints the smallest margin of the RF pair and tail over them, in both modes. It leaves out the mode switches, which work in the linear region, and in high gain the low-power reference diode that they cut off, and prints what it left out. Measurement procedures are in `tcl/measure.tcl` with tcltest cases under `tests/`.
+Every bench that needs a bank code picks it as a trimmed part would, at its own corner, mode and mismatch sample: the balun's AC response at the 16 codes, and the code whose centre lies nearest 1575.42 MHz (`sim::tuned_code`, a few seconds of AC). conv, s11, nf, phase and wake read no record. conv also prints `code_record_diff`, its code less the code of the committed tune record of its corner and mode, and own rows hold it at zero, so a record left from an earlier circuit fails CI.
+
+The noise figure is taken with the source resistor noiseless, so that .noise returns only the noise the circuit adds, and the source noise is set at 290 K. Wake-up follows the sliding-window method of the review table, with the final gain from a steady transient of 50 ns and one IF period, and a run from power-down that ends 0.85 us after en, and the wake benches also print the supply current with en low, averaged over 96 LO periods before en rises. `pd_leak` takes the same average from two 0.1 us transients with en low and the LO running, one for each level of the mode pin, at ff_hot_high (ff, 1.32 V, 85 C), the worst leakage case, in the mixer's configuration. The balun's ring-down (`ring`) kicks the tank ends and the cascode gate at codes 0 and 15 in both modes. The mixer's headroom under LO drive (`mixer_lo`) takes Vds from the node voltages over one IF period and Vdsat from the operating point just before it, because the kit's OSDI device quantities keep their operating-point values in a transient. `mixer_op` prints Vds minus Vdsat of every mixer device at balance, then runs 16 LO periods of LO drive with no RF after 25 ns of settling and prints the smallest margin of the RF pair and tail over them, in both modes. It leaves out the mode switches, which work in the linear region, and in high gain the low-power reference diode that they cut off, and prints what it left out. Measurement procedures are in `tcl/measure.tcl` with tcltest cases under `tests/`.
 
 ## Model
 
-`model/siemix.sv` is the real-number model that a chip team simulates Siemix with. For each mode m and code c it holds the peak balun gain G(m,c), the centre frequency fc(m,c), the loaded Q(m), the mixer gain Gm(m) and one wake-up delay, and the conversion gain at an RF frequency f is
+`model/siemix.sv` is the real-number model that a chip team simulates Siemix with. For each mode m and code c it holds the peak balun gain G(m,c), the centre frequency fc(m,c), the loaded Q(m), the mixer gain Gm(m), a wake-up delay and a mode-change delay for each mode, and the conversion gain at an RF frequency f is
 
     Gconv(f) = G(m,c) - 10 log10(1 + (2 Q (f - fc) / fc)^2) + Gm(m)
 
@@ -104,19 +106,19 @@ The noise figure is taken with the source resistor noiseless, so that .noise ret
 | rf_frequency | real in | Hz |
 | if_amplitude | real out | differential IF amplitude in V, rf_amplitude times 10^(Gconv/20) |
 | if_frequency | real out | the difference of the RF and the LO (1571.328 MHz), in Hz |
-| if_valid | logic out | 1 while the IF is live |
+| if_valid | logic out | 1 while the IF is live and within 1 dB of its settled gain |
 
-The IF stays at zero while en is low and until the wake-up delay has passed after en rises, and every change of en restarts that wait. A mode or code change while awake takes effect at once. An X or Z on en, mode or code gives zero IF amplitude and an X on if_valid. The parameters come from a text file named by the parameter `PARAMS_FILE` or by `+params=FILE`; a missing file, an unknown key, a garbled value, or a missing or repeated entry stops the simulation with `$fatal`.
+The IF stays at zero while en is low and until the wake-up delay has passed after en rises, and every change of en restarts that wait. A code change while awake takes effect at once. A mode change while awake sets the new gain at once, but if_valid stays low for the mode-change delay of the mode entered, and a second mode edge in that time restarts the wait. While the path is powered down or waking, the wake-up delay covers a mode change. An X or Z on en, mode or code gives zero IF amplitude and an X on if_valid. The parameters come from a text file named by the parameter `PARAMS_FILE` or by `+params=FILE`; a missing file, an unknown key, a garbled value, or a missing or repeated entry stops the simulation with `$fatal`.
 
 The `model` bench (`bench/model.tcl`) writes that file at each corner from block runs on the extracted core:
 - G, fc and Q from 16 AC sweeps of the balun per mode (Q is the mean over the codes of the half-power bandwidth);
-- the wake-up delay from a transient of the chip from power-down with neither RF nor LO, as the time from en crossing half supply until every bias line and the rsil-fed gate nodes stay within 10 mV of their final values;
+- the wake-up and mode-change delays from one transient of the whole chain with RF and LO running: it starts from power-down in high gain at the high-gain tuned code, en rises at 50 ns, the mode pin drops to low power 0.8 us after en with the code moving to the low-power tuned code, and both step back 0.6 us later, for 2.05 us in all. Each delay runs from its edge (en or mode crossing half supply) to the end of the first one-IF-period window after which every window up to the next edge stays within 1 dB of that mode's settled gain, taken from the reference transient below, and the last four windows must lie within 0.2 dB of it, as in the wake benches. The windows slide in quarter IF periods from the edge, so a delay reads at least one IF period (0.244 us);
 - Gm per mode from a chain transient at code 0 or 15, whichever lies further from the tuned code, less the balun's AC gain there at 1575.42 MHz;
 - and, as the reference, a chain transient at the tuned code per mode, so the model is judged at a code that it was not fitted on.
 
-The chain transients use the gain definition of the conv benches, one IF period after 50 ns of settling. The four transients run two at a time, one ngspice thread each. The bench then runs the model in Icarus (`bench/model_drive.sv`) at the tuned codes and prints `gain_error_db`, the larger of the two modes' differences, with the model's own gains, centre frequencies and wake-up delay. `model_agreement` holds it to 1 dB, and the own row `model_gain_lp` holds the model's low-power gain at tt to the specification's 12 dB; it is the row of the mixer-load fault.
+The chain transients use the gain definition of the conv benches, one IF period after 50 ns of settling. The mode transient runs beside the four chain transients, which run one after another, so the bench keeps two ngspice threads. The bench then runs the model in Icarus (`bench/model_drive.sv`) at the tuned codes and prints `gain_error_db`, the larger of the two modes' differences, with the transistors' `wake_us`, `mode_lp_us` and `mode_hg_us` and the model's own gains, centre frequencies and delays. `model_agreement` holds the error to 1 dB. Own rows hold the three transistor times to 2 us at every corner, and `model_gain_lp` holds the model's low-power gain at tt to the specification's 12 dB; it is the row of the mixer-load fault.
 
-`tests/model/siemix_tb.sv` is the self-checking testbench, run by `make test` and `make model` (26 cases, with a reset test that fails on any unknown output from time zero). `tcl/model.tcl` writes and reads the parameter file and drives Icarus, with tcltest cases in `tests/model.test`.
+`tests/model/siemix_tb.sv` is the self-checking testbench, run by `make test` and `make model` (38 cases, among them a reset test that fails on any unknown output from time zero and mode changes in both directions, restarted and while powered down). `tcl/model.tcl` writes and reads the parameter file and drives Icarus, with tcltest cases in `tests/model.test`.
 
 ## Use
 
@@ -125,7 +127,7 @@ Two commands set up and run everything on a machine with the tools below:
     make sim BENCH=conv CORNER=tt MODE=hg CODE=6
     make test
 
-`make sim` runs one bench on the schematic through `signoff sim`, and `make post` runs it on the extracted core. BENCH is one of conv, s11, nf, phase, wake, mixer_op, mixer_lo, ring, bank; CORNER is tt, ss or ff (every locked corner of that process) or a corner's or crossing's full name; MODE is hg or lp; CODE 0 to 15 forces the bank code, and without it the conv bench runs its trim search. An unknown name or a code out of range stops with a message and runs nothing. `make test` builds the core and its extraction, runs the model testbench, `signoff run` on the main configuration, and then the tcltests (`tclsh tests/all.tcl`) beside `signoff run` on the block configurations. The testbench and the tcltests each end with a line `N passed, N failed`, and `.ci/run` adds them up in its closing line.
+`make sim` runs one bench on the schematic through `signoff sim`, and `make post` runs it on the extracted core. BENCH is one of conv, s11, nf, phase, wake, mixer_op, mixer_lo, ring, bank, pd_leak; CORNER is tt, ss or ff (every locked corner of that process), a corner's or crossing's full name, or ff_hot_high; MODE is hg or lp; CODE 0 to 15 forces the bank code of conv, s11, nf, phase and wake, which without it run their trim search. An unknown name or a code out of range stops with a message and runs nothing. `make test` builds the core and its extraction, runs the model testbench, `signoff run` on the main configuration, and then the tcltests (`tclsh tests/all.tcl`) beside `signoff run` on the block configurations. The testbench and the tcltests each end with a line `N passed, N failed`, and `.ci/run` adds them up in its closing line.
 
 | Target | Does |
 |---|---|
