@@ -195,8 +195,8 @@ entered when it is built.
      - major
      - Crossings live in the block configurations and in
        ``bench/crossings.toml``, run by ``make crossings`` outside CI. The wake
-       transients stop 1.25 us after en, which leaves the settling test one IF
-       period after a wake-up of up to 1 us.
+       transients stop 0.85 us after en, which leaves the settling test its
+       four windows after a gain that settles within 0.65 us.
      - The README's bench time table from the sign-off logs on the extracted
        core.
    * - R17
@@ -259,7 +259,10 @@ entered when it is built.
      - Own rows ``pd_leak_hg`` and ``pd_leak_lp`` (ff_hot_high),
        ``ring_decay`` in both modes, ``wake_chain_hg``, ``mode_change_lp``
        and ``mode_change_hg`` at every locked corner; the model testbench's
-       mode-change cases; tcltests ``edge_settling-*``.
+       mode-change cases; tcltests ``edge_settling-*``. In the clean-clone
+       run of commit b186fa2: 0.72 uA at ff_hot_high, rings of 0.41 (hg)
+       and 0.25 (lp) at ss_hot, wake-up 0.31 to 0.37 us and mode changes
+       0.24 to 0.31 us.
    * - R23
      - The tail's Vds is vrf less the RF pair's Vgs, and vrf came from one
        0.25/0.13 um diode with 22 mV of threshold sigma against 33 mV of
@@ -279,7 +282,9 @@ entered when it is built.
        configuration alone.
      - In the clean-clone run of commit a3256a2 the 64 ``mixer_op`` runs of
        the mixer's configuration took 17 to 22 s each and the whole
-       ``.ci/run`` 16.5 minutes on 8 cores; the README's bench table.
+       ``.ci/run`` 16.5 minutes on 8 cores. With the model bench's mode
+       transient and the trim searches of the short benches, the run of
+       commit b186fa2 took 25.4 minutes; the README's bench table.
    * - R25
      - Conversion gain stays 8 to 10 dB above its rows through both window
        edges, so gain rows at the stated LO common mode plus and minus 50 mV
@@ -301,7 +306,8 @@ entered when it is built.
        (``sim::tuned_code``, a few seconds of AC), and ``conv`` prints the
        difference between its code and the committed record's.
      - Own rows ``tune_record_hg`` and ``tune_record_lp`` (difference zero)
-       at the four locked corners; tcltests ``recorded_code-*``.
+       at the four locked corners, zero everywhere in the clean-clone run of
+       commit b186fa2; tcltests ``recorded_code-*``.
    * - R27
      - In the planned L5 mode the input's series resonance of LG, LS, CB,
        CEX and Cgs, tuned to 1575.42 MHz, leaves about -67 ohm of reactance

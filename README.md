@@ -17,22 +17,24 @@ The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils L
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit a3256a2. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the LO common mode is 0.93 V. Every row was met, all three faults were caught, and all four configurations gave SIGNOFF PASS. `doc/datasheet.md` still holds the run of commit 0eb2476 and was not regenerated.
+The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit b186fa2. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the LO common mode is 0.93 V. Every bench that needs a bank code ran at the tuned code of its own corner, mode and sample. Every row was met, all three faults were caught, and all four configurations gave SIGNOFF PASS. `doc/datasheet.md` still holds the run of commit 0eb2476 and was not regenerated.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | High-gain conversion gain, tuned code | at least 18 dB | 29.0 dB | 27.5 dB (ff_cold) | conv_hg |
 | Low-power conversion gain, tuned code | at least 12 dB | 22.4 dB | 21.4 dB (ff_cold) | conv_lp |
 | High-gain S11, 1545 to 1605 MHz | at most -10 dB | -19.7 dB | -13.4 dB (ff_cold) | s11_hg |
-| Balun phase difference, high gain | 180 +/- 8 deg | 183.1 deg | 184.5 deg (ss_cold) | phase_hg |
-| Balun phase difference, low power | 180 +/- 8 deg | 183.0 deg | 184.4 deg (ss_cold) | phase_lp |
-| Balun phase, 30 mismatch samples at tt | 180 +/- 8 deg | 183.09 to 183.17 deg (hg), 182.98 to 183.02 deg (lp) | | phase_hg, phase_lp |
+| Balun phase difference, high gain | 180 +/- 8 deg | 182.1 deg | 182.1 deg (ff_cold) | phase_hg |
+| Balun phase difference, low power | 180 +/- 8 deg | 182.0 deg | 182.0 deg (tt) | phase_lp |
+| Balun phase, 30 mismatch samples at tt | 180 +/- 8 deg | 182.08 to 182.16 deg (hg), 181.97 to 182.01 deg (lp) | | phase_hg, phase_lp |
 | Balun noise figure, high gain | at most 5.5 dB | 3.1 dB | 4.0 dB (ss_hot) | nf_hg |
-| Wake-up, en to gain within 1 dB | at most 2 us | 0.31 us (hg), 0.43 us (lp) | 0.43 us | wake_hg, wake_lp |
+| Wake-up, en to gain within 1 dB | at most 2 us | 0.31 us (hg), 0.43 us (lp) | 0.55 us (lp, ss_hot and ss_cold) | wake_hg, wake_lp |
 | High-gain supply current | at most 4.5 mA at tt | 3.59 mA | | conv_hg |
 | Model against transistors, conversion gain, both modes | at most 1 dB | 0.41 dB | 0.55 dB (ff_cold) | model |
-| Amplitude imbalance (stretch) | below 1.5 dB | 0.18 dB | 0.36 dB (ff_cold, lp) | phase_hg, phase_lp |
-| Low-power S11 (stretch) | below -10 dB | -17.6 dB | -12.7 dB (ss_hot) | s11_lp |
+| Amplitude imbalance (stretch) | below 1.5 dB | 0.30 dB | 0.33 dB (ss_cold, lp) | phase_hg, phase_lp |
+| Low-power S11 (stretch) | below -10 dB | -17.5 dB | -12.6 dB (ss_hot) | s11_lp |
+
+The phase rows moved from 181.7 to 184.5 degrees at the fixed code 9 of earlier runs to 181.8 to 182.1 degrees at the tuned codes, and the low-power wake-up at the slow corners from 0.43 to 0.55 us, because those benches now run at codes 2 to 10 in place of 9. The other rows held their earlier figures.
 
 The project's own rows, from the same runs:
 
@@ -45,28 +47,33 @@ The project's own rows, from the same runs:
 | RF pair and tail margin under LO drive | at least 20 mV | | 69.7 mV (ff_hot_wcs, hg, mixer_lo); 51.1 mV (ff_hot_wcs, lp, 30 samples, mixer_op) | mixer_lo, mixer_op |
 | LO common mode 50 mV off the stated value | as above | | 79.9 mV under drive at 0.88 V (ss_hot, lp); 0.264 V switch Vds at 0.98 V (ff_hot_wcs, hg) | mixer_op |
 | Tuned bank code | 1 to 14 | 6 | 2 (ss_hot, ss_cold) and 10 (ff_cold) | conv_hg, conv_lp |
-| Supply current with en low | at most 1 uA | 0.014 uA | 0.020 uA (ss_hot) | wake_hg, wake_lp |
+| Tuned code less the committed tune record's | 0 | 0 | 0 at every corner, both modes | conv_hg, conv_lp |
+| Supply current with en low | at most 1 uA | 0.013 uA | 0.022 uA (ff_cold) | wake_hg, wake_lp |
+| Supply current with en low at ff_hot_high (ff, 1.32 V, 85 C) | at most 1 uA | | 0.722 uA (hg), 0.721 uA (lp) | pd_leak |
+| 1 dB wake-up of the model bench's transient, high gain | at most 2 us | 0.37 us | 0.37 us (tt, ss_hot, ss_cold) | model |
+| Mode change, high gain to low power, to within 1 dB | at most 2 us | 0.24 us | 0.31 us (ss_hot) | model |
+| Mode change, low power to high gain, to within 1 dB | at most 2 us | 0.24 us | 0.24 us (every corner) | model |
 | Own LU.b and wide-metal spacing counts | 0 | 0 on every rule | | layout_rules |
 | Model conversion gain, low power, tuned code | at least 12 dB, at tt | 22.0 dB | | model |
 | Mixer conversion gain under LO drive, high gain | at least 5 dB | | 6.75 dB (ff_cold) | mixer_lo |
 | Mixer conversion gain under LO drive, low power | at least 3 dB | | 3.33 dB (ff_cold) | mixer_lo |
-| Balun ring kept over 3 ns after a charge kick | at most 0.5 | 0.29 | 0.41 (ss_hot) | ring |
+| Balun ring kept over 3 ns after a charge kick, both modes | at most 0.5 | 0.29 (hg), 0.19 (lp) | 0.41 (ss_hot, hg); 0.25 (ss_hot, lp) | ring |
 | Smallest real part of the input impedance, 0.1 to 200 GHz | above 0 ohm | | 0.29 ohm (ss_hot) | ring |
 | Bank range, code 0 to 15, high gain | at least 240 MHz | 245 MHz | 244 MHz (ss_hot) | bank |
 | Largest bank step, high gain | at most 20 MHz | 19.85 MHz | 19.94 MHz (ff_cold) | bank |
 
-The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows and the ff_hot_wcs crossing, and the balun and bank rows run at tt, ss_hot and ff_cold. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read 358.8 to 359.2 degrees on phase_hg, the missing balun tie left 3 N+ areas beyond LU.b, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
+The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows, the ff_hot_wcs crossing, and ff_hot_high for the power-down current alone, and the balun and bank rows run at tt, ss_hot and ff_cold. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read about 359 degrees on phase_hg, the missing balun tie left 3 N+ areas beyond LU.b, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
 
 The model bench printed these figures of its own on the extracted core:
 
-| Corner | Code hg, lp | Transistors hg, lp | Model hg, lp | Mixer gain hg, lp | Model wake-up |
-|---|---|---|---|---|---|
-| tt | 6, 6 | 29.05, 22.42 dB | 28.66, 22.01 dB | 7.90, 4.35 dB | 0.30 us |
-| ss_hot | 2, 2 | 29.82, 22.86 dB | 29.47, 22.47 dB | 9.38, 5.72 dB | 0.37 us |
-| ss_cold | 2, 2 | 29.20, 22.48 dB | 28.80, 22.08 dB | 8.41, 4.82 dB | 0.35 us |
-| ff_cold | 10, 10 | 27.54, 21.37 dB | 28.09, 21.92 dB | 6.85, 3.49 dB | 0.24 us |
+| Corner | Code hg, lp | Transistors hg, lp | Model hg, lp | Mixer gain hg, lp | Wake-up | Mode change to lp, to hg |
+|---|---|---|---|---|---|---|
+| tt | 6, 6 | 29.05, 22.42 dB | 28.66, 22.01 dB | 7.90, 4.35 dB | 0.37 us | 0.24, 0.24 us |
+| ss_hot | 2, 2 | 29.82, 22.86 dB | 29.47, 22.47 dB | 9.38, 5.72 dB | 0.37 us | 0.31, 0.24 us |
+| ss_cold | 2, 2 | 29.20, 22.48 dB | 28.80, 22.08 dB | 8.41, 4.82 dB | 0.37 us | 0.24, 0.24 us |
+| ff_cold | 10, 10 | 27.54, 21.37 dB | 28.09, 21.92 dB | 6.85, 3.49 dB | 0.31 us | 0.24, 0.24 us |
 
-The model's wake-up delay is the settling of the bias lines to 10 mV, while the wake benches' figure ends with the one-IF-period window of their gain test, so the two differ (0.30 against 0.31 us at tt in high gain, 0.37 against 0.43 us at ss_hot in low power).
+The wake-up and mode-change times are the transistors' and the model's alike, since the model takes its delays from the same run. They resolve one IF window (0.244 us) and quarter-period steps of 0.061 us, so a mode change that settles within the first window reads 0.244 us. In a transient of the same kind with the bias lines saved, run on the extracted core of commit 64cec6a at tt and ss_cold with the mode edge 0.9 us after en, vb1 came within 6 mV of its new value 50 ns after each edge. The model's wake-up (0.37 us at tt) and the wake_hg bench's (0.31 us) differ by one step because en rises at 50 ns in the one and at 100 ns in the other, which moves the windows against the bias transient.
 
 ## Pins
 
@@ -168,7 +175,7 @@ The mixer's load current is the tail current less the PMOS bleed, and the bleed 
 
 vrf comes from four 0.25/0.13 um diodes in parallel in the bias block, which halves the threshold sigma of the single diode to 11 mV. In high gain they carry 62.5 uA, which puts vrf about 26 mV higher than before and leaves the tail 64 mV beyond Vdsat at ff_hot_wcs, more than 20 mV plus three sigma. Low power keeps 40 uA, because its tail Vdsat is lower, and the RF pair gets the room instead.
 
-The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer in the clean-clone run of commit a3256a2 (SIGNOFF PASS, 25 of 25 rows met). A run of the same configuration on the working tree before that commit printed the same figures.
+The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer in the clean-clone run of commit a3256a2 (SIGNOFF PASS, 25 of 25 rows met). The clean-clone run of commit b186fa2, which adds the two power-down rows at ff_hot_high, printed the same figures (27 of 27 rows met).
 
 | Row | Limit | ss_hot, worst of 30 | ff_hot_wcs, worst of 30 |
 |---|---|---|---|
@@ -183,29 +190,35 @@ The IF common mode spread by 17.7 mV (sigma, high gain) over the samples at ss_h
 
 ## Benches
 
-The times are the elapsed times of each bench's runs in the clean-clone run of commit a3256a2, read from the file times of its run folders. The main configuration ran alone on the 8 cores, with up to eight ngspice runs at once, and took 8.5 minutes with its faults. The block configurations and the tcltests then took 8 minutes side by side, the mixer's the longest. The whole `.ci/run` took 16.5 minutes of wall time and 88 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16).
+The main configuration runs alone on the 8 cores, with up to eight benches at once, and then its faults. The block configurations and the tcltests follow side by side. In the clean-clone run of commit b186fa2 the main configuration took 11.2 minutes and its faults 5.1 minutes, and the whole `.ci/run` took 25.4 minutes of wall time and 127 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16, R24). The main configuration with its faults took 16.3 minutes against 8.5 minutes in the run of commit a3256a2, most of the difference being the model bench's mode transient at the four corners and again in the mixer-load fault.
 
-| Bench | Configuration | Work | Elapsed per corner |
-|---|---|---|---|
-| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then one IF period of transient after 50 ns | 48 to 55 s |
-| wake_hg, wake_lp | siemix | steady transient of 50 ns and one IF period, then 0.85 us after en from power-down | 195 to 221 s |
-| model | siemix | 32 AC sweeps, two bias transients, four chain transients, two at a time | 116 to 124 s |
-| s11, nf, phase | siemix | AC, .noise and operating points | under 2 s |
-| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 17 to 24 s a run; 64 runs (20 CPU minutes) in the mixer's configuration |
-| faults | siemix | two short benches, two layout builds and the model bench at tt | 121 s in all |
-| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 160 to 166 s |
-| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps | 62 to 64 s |
-| bank | siemix, siemix_bank | 16 AC sweeps | 7 s in the main configuration, 54 to 65 s beside the others |
+The table gives the ngspice time of each bench at a corner, the sum of the run times that ngspice reported for the bench's decks in that run, at tt and at the slowest locked corner. ngspice runs each deck on one thread, so this is close to its CPU time, but it also counts the time a run waited for a core under CI's load. The model bench runs its mode transient beside its four chain transients, so its wall time is about that of the mode transient and the AC sweeps.
 
-The machine ran much faster than in earlier clean-clone runs: the same conv bench took 339 to 384 s in the run of commit 0eb2476, whose `.ci/run` took 46 minutes, and 175 to 276 s in that of 9b9bf65. CI time therefore depends on the machine by a factor of two or more. An earlier run that started the block configurations and the model's four chain transients beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` keeps the main configuration alone.
+| Bench | Configuration | Work | tt | Slowest corner |
+|---|---|---|---|---|
+| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then one IF period of transient after 50 ns | 51 s | 57 s (ss_hot, hg) |
+| s11_hg, s11_lp, nf_hg | siemix | trim search, then an AC sweep or .noise at the tuned code | 6 to 8 s | 10 s (ff_cold, s11_lp) |
+| phase_hg, phase_lp | siemix | trim search, then AC at 1575.42 MHz, at 4 corners and 30 samples at tt | 5 to 6 s a run | 8 s; 34 runs and 3.3 (hg) and 3.5 (lp) CPU minutes |
+| wake_hg, wake_lp | siemix | trim search, a steady transient of 50 ns and one IF period, then 0.85 us after en from power-down | 209 s (hg), 219 s (lp) | 253 s (ss_cold, lp) |
+| model | siemix | 32 AC sweeps, four chain transients of one IF period one after another, beside a 2.05 us transient from power-down with two mode edges | 520 s, of it 312 s for the mode transient | 520 s (every corner alike) |
+| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 15 s | 27 s a run; 64 runs (22 CPU minutes) in the mixer's configuration |
+| faults | siemix | two short benches, two layout builds and the model bench at tt | | 306 s in all (wall) |
+| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 159 s | 163 s (ff_hot_wcs) |
+| pd_leak | siemix_mixer | two 0.1 us transients with en low, one for each level of the mode pin | | 48 s (ff_hot_high, its only corner) |
+| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps, at codes 0 and 15 in both modes | 104 s | 108 s (ff_cold) |
+| bank | siemix, siemix_bank | 16 AC sweeps | 7 s in the main configuration, 53 s beside the others | 67 s (ss_hot) |
+
+Outside that load the model bench took 453 s at tt, of it 282 s for the mode transient (`signoff sim` alone on the working tree that became commit 89b7b31, whose circuit is that of b186fa2). The machine speed moves these times by a factor of two or more: the same conv bench took 339 to 384 s in the run of commit 0eb2476, whose `.ci/run` took 46 minutes. On a machine half as fast CI would exceed its 30 minutes. An earlier run that started the block configurations beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` keeps the main configuration alone.
 
 ## Tune records
 
 `make tune` ran on the working tree of commit 9630d46 with the bank's present section weights, just before they were committed, and wrote 16 records (`doc/tune_*.md`). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end. The range is 240.20 MHz (ss_cold, low power) to 243.01 MHz against the architecture's 240 MHz, the largest step is 19.73 to 19.99 MHz (ff_hot_wcs, low power) against its 20 MHz, and the tuned centre lies within 8.6 MHz of 1575.42 MHz. Both figures are met with little to spare, and `doc/failure_bank_step.md` shows why a 4-bit binary bank over these corners cannot give much more. The main configuration holds the largest step on the whole extracted core at the four locked corners in high gain. The bank configuration holds the range. It simulates the balun and mixer from their schematics, which raise the band, so there the steps read 20.07 to 20.16 MHz (clean-clone run of d351245).
 
+No bench reads these records. conv compares its own trim search with them and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a record whose code no longer matches the circuit fails CI. In the clean-clone run of commit b186fa2 every difference was zero. The records' other figures (range, steps, centres) predate the mixer bias of the Mixer bias section and were not run again.
+
 ## Crossings
 
-`make crossings` runs s11, nf, phase, mixer_op and both conv benches at ss_cold and the four crossings of `bench/crossings.toml`: ff at 1.08 V and 85 C with wcs passives (ff_hot_wcs), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). It then runs `make window` (see Pins). The records are `doc/crossings_schematic.md`, `doc/crossings_extracted.md` and `doc/lo_window.md`.
+`make crossings` runs s11, nf, phase, mixer_op and both conv benches at ss_cold and the four crossings of `bench/crossings.toml`: ff at 1.08 V and 85 C with wcs passives (ff_hot_wcs), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). It then runs `make window` (see Pins). The records are `doc/crossings_schematic.md`, `doc/crossings_extracted.md` and `doc/lo_window.md`. `bench/crossings.toml` also holds ff_hot_high (ff, 1.32 V, 85 C) for `make sim BENCH=pd_leak`, which is no crossing of the specification's ranges, so `make crossings` leaves it out.
 
 On the extracted core every row held at the crossings (`doc/crossings_extracted.md`, commit 2fb6610, whose circuit and layout are those of the sign-off run): high-gain gain 27.6 to 29.7 dB, low-power gain 21.5 to 23.3 dB, S11 at most -14.0 dB, phase 181.8 to 184.7 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 33 mV and switch Vds at least 0.27 V (both at ff_hot_wcs, low power for the switch), and tuned codes from 2 to 10. The schematic record (commit 86e10bc) and its LO common-mode sweep on the schematic predate the mode-dependent bleed, and both crossings records predate the mixer bias of the Mixer bias section. They were not run again.
 
@@ -215,12 +228,12 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It is empty since the clean-clone run of commit a3256a2, which took 16.5 minutes against the 30 minutes that stood there as the only open item (see Benches).
+`signoff/pending` lists what is not met or not built, and CI prints it. It is empty since the clean-clone run of commit a3256a2, which took 16.5 minutes against the 30 minutes that stood there as the only open item. The run of commit b186fa2 took 25.4 minutes and left it empty (see Benches).
 
-These records predate the mixer bias of the Mixer bias section and were not run again: the tune records, both crossings records and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+These records predate the mixer bias of the Mixer bias section and were not run again: the tune records (whose codes CI still holds), both crossings records and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
-The clean-clone `.ci/run` of commit a3256a2 gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 350 passed, 0 failed. Only SIGNOFF PASS is signed off.
+The clean-clone `.ci/run` of commit b186fa2 gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 396 passed, 0 failed. Only SIGNOFF PASS is signed off.
 
 Siemix has no clocked or synthesised logic: mode, code and enable are decoded by static CMOS gates inside the blocks, so no OpenROAD flow and no logic fault apply.
