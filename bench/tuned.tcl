@@ -65,9 +65,9 @@ switch -- $bench {
     }
     wake {
         # The steady state settles for 50 ns before its one-period window, as in conv. The
-        # run from power-down ends 0.85 us after en rises at 100 ns. The gain settles to
-        # 0.02 dB of its final value within 0.65 us at every corner, so the last four
-        # windows still decide the settling test.
+        # run from power-down ends 0.85 us after en rises at 100 ns, so the last four
+        # windows, which must lie within 0.2 dB of the final gain, start at least 0.42 us
+        # after en.
         set params [list code=$code hgmode=$hgmode rfamp=2m rfac=0 enstart=1 ten=100n vlo=$vlo]
         set stop [expr {$sim::settle + $sim::t_if}]
         set control [list \

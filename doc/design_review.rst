@@ -195,8 +195,8 @@ entered when it is built.
      - major
      - Crossings live in the block configurations and in
        ``bench/crossings.toml``, run by ``make crossings`` outside CI. The wake
-       transients stop 0.85 us after en, which leaves the settling test its
-       four windows after a gain that settles within 0.65 us.
+       transients stop 0.85 us after en, so the last four windows of the
+       settling test start at least 0.42 us after en.
      - The README's bench time table from the sign-off logs on the extracted
        core.
    * - R17
