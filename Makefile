@@ -61,7 +61,7 @@ check-args:
 # LAYOUT
 layout:
 	mkdir -p build/gds build/mag
-	cd build/mag && $(MAGIC) ../../layout/core.tcl
+	cd build/mag && $(MAGIC) ../../layout/build.tcl
 
 drc: layout
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only drc || exit 1; done
