@@ -6,7 +6,7 @@ CODE ?=
 CONFIG := signoff/siemix.toml
 # Every corner and crossing, with the block benches; the rows are those of CONFIG.
 ALL_CORNERS := bench/crossings.toml
-BLOCKS := siemix_balun siemix_bank siemix_mixer siemix_pwrdn
+BLOCKS := siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn
 BENCHES := conv s11 nf phase wake mixer_op mixer_lo ring bank pd_leak
 MODES := hg lp
 

@@ -2,7 +2,7 @@
 # that two scripts generate with the same parameters are drawn once and shared.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set cells {siemix_balun siemix_bank siemix_mixer siemix_pwrdn}
+set cells {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
 
 source [file join $here cells.tcl]
 foreach cell $cells {
