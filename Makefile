@@ -7,6 +7,8 @@ CONFIG := signoff/siemix.toml
 # Every corner and crossing, with the block benches; the rows are those of CONFIG.
 ALL_CORNERS := bench/crossings.toml
 BLOCKS := siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn
+# the drawn cells, the top cell last because it holds the others
+CELLS := $(BLOCKS) siemix_core
 BENCHES := conv s11 nf phase wake mixer_op mixer_lo ring bank pd_leak
 MODES := hg lp
 
@@ -64,23 +66,23 @@ layout:
 	cd build/mag && $(MAGIC) ../../layout/build.tcl
 
 drc: layout
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only drc || exit 1; done
+	for cell in $(CELLS); do signoff run signoff/$$cell.toml --only drc || exit 1; done
 
 lvs: layout
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only lvs || exit 1; done
+	for cell in $(CELLS); do signoff run signoff/$$cell.toml --only lvs || exit 1; done
 
 # Magic's netlists carry a device a finger and a folded rsil piece by piece; the reduced
 # ones under build/pex are simulated.
 pex: layout
 	mkdir -p build/pex
-	for block in $(BLOCKS); do \
-	  signoff extract signoff/$$block.toml $$block -D netlist= --out build/signoff/extract_$$block --to build/extracted || exit 1; \
-	  tclsh tcl/reduce.tcl build/extracted/$$block.spice build/pex/$$block.spice || exit 1; \
+	for cell in $(CELLS); do \
+	  signoff extract signoff/$$cell.toml $$cell -D netlist= --out build/signoff/extract_$$cell --to build/extracted || exit 1; \
+	  tclsh tcl/reduce.tcl build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
 	done
 
 # Pictures of the drawn cells for the documentation, committed with their generator
 pictures: layout
-	$(PYTHON_EXE) layout/picture.py doc $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+	$(PYTHON_EXE) layout/picture.py doc $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 # RECORDS
 crossings: pex

@@ -1,4 +1,4 @@
-* Siemix bank tuning range, high gain
+* Siemix bank tuning range
 .include bench/cells.sp
 .param code=0 hgmode=1 rfamp=0 rfac=1 enstart=1 ten=0
 .include bench/fixture.sp

@@ -133,12 +133,16 @@ proc cascade::deck {title params control {sparse 0}} {
     return $text
 }
 
-# The top level with the mixer instance taken out and a test current source across the
-# tank ends, written into dir. The mixer is AC-coupled and draws no bias current, so the
-# operating point of the balun stays as it is in the chip.
-proc cascade::stage_top {dir} {
+# The core with the mixer instance taken out and a test current source across the tank
+# ends, written into dir. The mixer is AC-coupled and draws no bias current, so the
+# operating point of the balun stays as it is in the chip. A flat extracted core has no
+# mixer instance to take out.
+proc cascade::stage_core {dir} {
     global root
-    set fh [open [file join $root spice siemix.sp]]
+    if {[dict get [sim::mixer_scope] prefix] ne ""} {
+        error "the netlist holds a flat extracted core, whose mixer cannot be taken out; run this bench on a hierarchical core"
+    }
+    set fh [open [file join $root spice siemix_core.sp]]
     set text [read $fh]
     close $fh
     set lines {}
@@ -149,16 +153,13 @@ proc cascade::stage_top {dir} {
             incr removed
             continue
         }
-        if {[lindex $words 0] eq ".include" && [lindex $words 1] eq "coils.sp"} {
-            set line ".include [file join $root spice coils.sp]"
-        }
         if {[lindex $words 0] eq ".ends"} {
             lappend lines "itest outn outp dc 0 ac {testac}"
         }
         lappend lines $line
     }
     if {$removed != 1} {
-        error "spice/siemix.sp holds $removed mixer instances, expected one"
+        error "spice/siemix_core.sp holds $removed mixer instances, expected one"
     }
     set path [file join $dir siemix_stage.sp]
     sim::write $path [join $lines \n]
@@ -198,7 +199,7 @@ proc cascade::main {} {
     }
 
     # AVAILABLE GAIN
-    set stage [stage_top $dir]
+    set stage [stage_core $dir]
     set control [list \
         "save v(xdut.outp) v(xdut.outn)" \
         "ac lin 1 $sim::f_rf $sim::f_rf" \
@@ -211,9 +212,9 @@ proc cascade::main {} {
         "rusage totalcputime"]
     set text [deck "cascade noise, balun stage without the mixer" \
         [list {*}$params testac=0] [join $control \n]]
-    set text [string map [list ".include [file join $root spice siemix.sp]" ".include $stage"] $text]
+    set text [string map [list ".include [file join $root spice siemix_core.sp]" ".include $stage"] $text]
     if {[string first ".include $stage" $text] < 0} {
-        error "the chip deck does not include spice/siemix.sp, so the mixer cannot be taken out"
+        error "the chip deck does not include spice/siemix_core.sp, so the mixer cannot be taken out"
     }
     sim::write [file join $dir stage.sp] $text
     set seconds [expr {$seconds + [sim::seconds [sim::run $dir stage.sp]]}]
@@ -233,8 +234,8 @@ proc cascade::main {} {
             "alter @v${high}\[dc\] = [expr {$vlo + $loamp}]" \
             "alter @v${low}\[dc\] = [expr {$vlo - $loamp}]" \
             "op" \
-            "let gatep = v(xdut.xmixer.gatep)" \
-            "let gaten = v(xdut.xmixer.gaten)" \
+            "let gatep = v([sim::mixer_node gatep])" \
+            "let gaten = v([sim::mixer_node gaten])" \
             "echo gate bias \$&gatep \$&gaten" \
             "noise v(ifp,ifn) vrf lin 1 $sim::f_if $sim::f_if" \
             "setplot noise1" \
@@ -243,8 +244,8 @@ proc cascade::main {} {
         set text [deck "cascade noise, mixer with $high high" $params [join $control \n] 1]
         set shunts [join [list \
             "* the RF pair gates AC-grounded at the IF" \
-            "cshuntp xdut.xmixer.gatep 0 1u" \
-            "cshuntn xdut.xmixer.gaten 0 1u"] \n]
+            "cshuntp [sim::mixer_node gatep] 0 1u" \
+            "cshuntn [sim::mixer_node gaten] 0 1u"] \n]
         set text [string map [list "\n.control\n" "\n$shunts\n.control\n"] $text]
         sim::write [file join $dir if_noise_$state.sp] $text
         set log [sim::run $dir if_noise_$state.sp]

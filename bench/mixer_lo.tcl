@@ -23,7 +23,10 @@ set groups [sim::mixer_devices]
 # Device quantities of the kit's OSDI MOS stay at their operating-point values during a
 # transient, so Vdsat comes from the operating point and Vds from the node voltages.
 # The RF pair and tail gates carry only DC and a small RF swing, so Vdsat barely moves.
-set control [list "save v(xdut.outp) v(xdut.outn) v(ifp) v(ifn) v(xdut.xmixer.drainp) v(xdut.xmixer.drainn) v(xdut.xmixer.tail)"]
+set drainp [sim::mixer_node drainp]
+set drainn [sim::mixer_node drainn]
+set tail [sim::mixer_node tail]
+set control [list "save v(xdut.outp) v(xdut.outn) v(ifp) v(ifn) v($drainp) v($drainn) v($tail)"]
 foreach {mode level} {hg 1 lp 0} {
     lappend control "alterparam hgmode=$level" "reset" "op"
     dict for {group names} $groups {
@@ -35,9 +38,9 @@ foreach {mode level} {hg 1 lp 0} {
         "let vrf = v(xdut.outp) - v(xdut.outn)" \
         "let vif = v(ifp) - v(ifn)" \
         "let cm = (v(ifp) + v(ifn)) / 2" \
-        "let vds_rfp = v(xdut.xmixer.drainp) - v(xdut.xmixer.tail)" \
-        "let vds_rfn = v(xdut.xmixer.drainn) - v(xdut.xmixer.tail)" \
-        "let vds_tail = v(xdut.xmixer.tail)" \
+        "let vds_rfp = v($drainp) - v($tail)" \
+        "let vds_rfn = v($drainn) - v($tail)" \
+        "let vds_tail = v($tail)" \
         "wrdata mixer_$mode.dat vrf vif cm vds_rfp vds_rfn vds_tail"
 }
 lappend control "rusage totalcputime"

@@ -22,7 +22,7 @@ set vlo [sim::lo_common_mode $parameters]
 set devices {}
 set switched_nets {}
 foreach model {sg13_lv_nmos sg13_lv_pmos} {
-    foreach device [sim::netlist_devices $env(SIGNOFF_NETLIST) siemix_mixer $model] {
+    foreach device [sim::mixer_mos $model] {
         lassign $device name terminals
         lassign $terminals drain gate source
         if {$drain eq $source} {
@@ -39,7 +39,7 @@ foreach model {sg13_lv_nmos sg13_lv_pmos} {
     }
 }
 if {[llength $devices] < 10} {
-    puts stderr "only [llength $devices] mixer devices found in $env(SIGNOFF_NETLIST)"
+    puts stderr "only [llength $devices] mixer devices found in [dict get [sim::mixer_scope] netlist]"
     exit 1
 }
 set checked [dict create hg {} lp $devices]
@@ -61,7 +61,10 @@ set groups [sim::mixer_devices]
 # DC, so their Vdsat does not move.
 set settle 25e-9
 set stop [expr {$settle + 16.0 / $sim::f_lo}]
-set control [list "save v(xdut.xmixer.drainp) v(xdut.xmixer.drainn) v(xdut.xmixer.tail)"]
+set drainp [sim::mixer_node drainp]
+set drainn [sim::mixer_node drainn]
+set tail [sim::mixer_node tail]
+set control [list "save v($drainp) v($drainn) v($tail)"]
 foreach {mode level} {hg 1 lp 0} {
     lappend control "alterparam hgmode=$level" "reset" "op"
     foreach device [dict get $checked $mode] {
@@ -70,12 +73,12 @@ foreach {mode level} {hg 1 lp 0} {
     }
     lappend control \
         "let cm = (v(ifp) + v(ifn)) / 2" \
-        "let switch_vds = v(ifp) - v(xdut.xmixer.drainp)" \
+        "let switch_vds = v(ifp) - v($drainp)" \
         "echo node $mode \$&cm \$&switch_vds" \
         "tran $sim::step $stop $settle $sim::max_step" \
-        "let vds_rfp = v(xdut.xmixer.drainp) - v(xdut.xmixer.tail)" \
-        "let vds_rfn = v(xdut.xmixer.drainn) - v(xdut.xmixer.tail)" \
-        "let vds_tail = v(xdut.xmixer.tail)" \
+        "let vds_rfp = v($drainp) - v($tail)" \
+        "let vds_rfn = v($drainn) - v($tail)" \
+        "let vds_tail = v($tail)" \
         "wrdata drive_$mode.dat vds_rfp vds_rfn vds_tail"
 }
 lappend control "rusage totalcputime"

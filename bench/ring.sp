@@ -15,12 +15,12 @@ ikick_cmn 0 xdut.outn pulse(0 0.5m 1n 5p 5p 10p 1)
 ikick_dmp 0 xdut.outp pulse(0 0.5m 6n 5p 5p 10p 1)
 ikick_dmn 0 xdut.outn pulse(0 -0.5m 6n 5p 5p 10p 1)
 ikick_p 0 xdut.outp pulse(0 0.5m 11n 5p 5p 10p 1)
-ikick_cas 0 xdut.vcas pulse(0 0.5m 16n 5p 5p 10p 1)
+ikick_cas 0 xdut.xcore.vcas pulse(0 0.5m 16n 5p 5p 10p 1)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(xdut.outp) v(xdut.outn) v(xdut.vcas)
+save v(rfin) v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcas)
 foreach code 0 15
   foreach level 1 0
     alterparam code=$code
@@ -34,7 +34,7 @@ foreach code 0 15
     * RING-DOWN, 2 PS STEPS
     tran 1e-12 21.6e-9 0 2e-12
     linearize
-    wrdata ring_{$code}_{$level}.dat v(xdut.outp) v(xdut.outn) v(xdut.vcas)
+    wrdata ring_{$code}_{$level}.dat v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcas)
   end
 end
 

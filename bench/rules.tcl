@@ -1,4 +1,5 @@
-# Own measurement of LU.b and the wide-metal spacing rules on the drawn cells.
+# Own measurement of LU.b and the wide-metal spacing rules on every drawn cell and the top
+# cell, which holds them all placed and routed.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl measure.tcl]
@@ -10,7 +11,7 @@ if {[catch {sim::parameters {}} message]} {
 
 set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set totals [dict create]
-foreach cell {siemix_balun siemix_bank siemix_mixer} {
+foreach cell {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn siemix_core} {
     set gds [file join build gds $cell.gds]
     if {[catch {exec $python layout/rules.py $gds $cell 2>@1} output]} {
         puts stderr "rules.py failed on $gds: $output"

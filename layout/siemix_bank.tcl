@@ -2,7 +2,7 @@ namespace eval siemix_bank {
     variable fixed_side 15.59       ;# fixed plate side (um), re-centred after extraction
     variable fixed_room 22.0        ;# largest fixed side the floorplan keeps room for
     variable plate_side {7.14 9.56 13.02 18.10}
-    variable plate_length {7.13 9.55 13.01 18.10}   ;# finer trim of the section steps than the side
+    variable plate_length {7.15 9.57 13.04 18.12}   ;# finer trim of the section steps than the side
     variable half_fingers {2 4 8 16}
     variable piece_length 34.48     ;# 20 rsil pieces make one 10 kohm pull
     variable pieces 20

@@ -40,9 +40,9 @@ xmninv0 codeb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpinv0 codeb0 code0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmndrv0 gate0 codeb0 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdrv0 gate0 codeb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcp0 outp drain0 cap_cmim w=7.14u l=7.13u   ; 23.5 fF step at tt, extracted
+xcp0 outp drain0 cap_cmim w=7.14u l=7.15u   ; 23.5 fF step at tt, extracted
 xsw0 drain0 gate0 source0 vss sg13_lv_nmos w=10u l=0.13u ng=4   ; section Q above 45 at ss_hot
-xcn0 outn source0 cap_cmim w=7.14u l=7.13u
+xcn0 outn source0 cap_cmim w=7.14u l=7.15u
 * An off switch sits with drain and source at vdd through codeb, so the tank swing cannot turn it on.
 xrd0 drain0 codeb0 vss siemix_bank_pull   ; 10 kohm in 20 pieces, off-state loss against plate load
 xrs0 source0 codeb0 vss siemix_bank_pull
@@ -52,9 +52,9 @@ xmninv1 codeb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpinv1 codeb1 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmndrv1 gate1 codeb1 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdrv1 gate1 codeb1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcp1 outp drain1 cap_cmim w=9.56u l=9.55u
+xcp1 outp drain1 cap_cmim w=9.56u l=9.57u
 xsw1 drain1 gate1 source1 vss sg13_lv_nmos w=20u l=0.13u ng=8
-xcn1 outn source1 cap_cmim w=9.56u l=9.55u
+xcn1 outn source1 cap_cmim w=9.56u l=9.57u
 xrd1 drain1 codeb1 vss siemix_bank_pull
 xrs1 source1 codeb1 vss siemix_bank_pull
 
@@ -63,9 +63,9 @@ xmninv2 codeb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpinv2 codeb2 code2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmndrv2 gate2 codeb2 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdrv2 gate2 codeb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcp2 outp drain2 cap_cmim w=13.02u l=13.01u
+xcp2 outp drain2 cap_cmim w=13.02u l=13.04u
 xsw2 drain2 gate2 source2 vss sg13_lv_nmos w=40u l=0.13u ng=16
-xcn2 outn source2 cap_cmim w=13.02u l=13.01u
+xcn2 outn source2 cap_cmim w=13.02u l=13.04u
 xrd2 drain2 codeb2 vss siemix_bank_pull
 xrs2 source2 codeb2 vss siemix_bank_pull
 
@@ -74,9 +74,9 @@ xmninv3 codeb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpinv3 codeb3 code3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmndrv3 gate3 codeb3 vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdrv3 gate3 codeb3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcp3 outp drain3 cap_cmim w=18.10u l=18.10u
+xcp3 outp drain3 cap_cmim w=18.10u l=18.12u
 xsw3 drain3 gate3 source3 vss sg13_lv_nmos w=80u l=0.13u ng=32
-xcn3 outn source3 cap_cmim w=18.10u l=18.10u
+xcn3 outn source3 cap_cmim w=18.10u l=18.12u
 xrd3 drain3 codeb3 vss siemix_bank_pull
 xrs3 source3 codeb3 vss siemix_bank_pull
 

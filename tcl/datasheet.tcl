@@ -6,9 +6,9 @@ namespace eval datasheet {
     variable corners {tt ss_hot ss_cold ff_cold}
     variable modes {hg lp}
     variable mode_names {hg "high gain" lp "low power"}
-    variable configs {siemix siemix_balun siemix_bank siemix_mixer}
+    variable configs {siemix siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn siemix_core}
     variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
-    variable drawn {siemix_balun siemix_bank siemix_mixer}
+    variable drawn {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn siemix_core}
     variable cascade_figures {code nf_balun_db gain_balun_db mixer_conversion_db nf_mixer_db
         nf_cascade_db nf_cascade_image_rejected_db}
 }
@@ -929,7 +929,7 @@ proc datasheet::main {arguments} {
 
     lappend lines "## Description" "" \
         "Siemix is the in-phase receive path of a GNSS L1 front end in IHP SG13G2. A 50 ohm source at 1575.42 MHz drives an inductively degenerated cascode stage whose load is a centre-tapped tank with its tap at vdd, so the two tank ends swing in antiphase. A 4-bit cmim bank across the tank ends tunes the band, and a double-balanced Gilbert mixer with rsil loads converts to an IF of 4.092 MHz with an LO of 1571.328 MHz. The image at 1567.236 MHz is not rejected in this path. Cascode mirrors from a 4 uA reference set a high-gain and a low-power mode, and a power-down block gates the mirrors and clamps every bias node." "" \
-        "The coils are lumped models with a Q of 8 and a tap coupling of 0.8. The balun, the bank and the mixer are drawn, and every figure marked extracted comes from their extracted netlists, with bias and power-down from their schematics." ""
+        "The coils are lumped models with a Q of 8 and a tap coupling of 0.8. The five blocks are drawn and placed and routed in the top cell siemix_core, and every figure marked extracted comes from its extracted netlist." ""
 
     lappend lines "## Pins" ""
     lappend lines {*}[table {Pin Direction Function} {

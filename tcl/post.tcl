@@ -122,7 +122,7 @@ proc post::ring {dir} {
             set name ring_${code}_$level.dat
             set data [Load $dir $name]
             set times [dict get $data time]
-            foreach node {v(xdut.outp) v(xdut.outn) v(xdut.vcas)} {
+            foreach node {v(xdut.outp) v(xdut.outn) v(xdut.xcore.vcas)} {
                 if {![dict exists $data $node]} { error "no column $node in $name" }
                 foreach kick $kicks {
                     lappend mode_ratios [measure::ring_ratio $times [dict get $data $node] $kick 0.4e-9 3.4e-9 1e-9 $period]

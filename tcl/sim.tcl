@@ -20,7 +20,7 @@ namespace eval sim {
     variable settle 50e-9
     variable window [expr {385 * $per_rf}]              ;# samples in one IF period
 
-    variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
+    variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn siemix_core}
 }
 
 # BENCH PARAMETERS
@@ -437,23 +437,99 @@ proc sim::trim_qs {trim} {
     return $qs
 }
 
+# MIXER NODES AND DEVICES
+# The mixer sits in the core as xmixer. On a hierarchical core its nets are
+# xdut.xcore.xmixer.NET; the extracted core is flat, and there they are xdut.xcore.xmixer_NET
+# with its devices in siemix_core. Returns the netlist to search, the subcircuit, the net
+# prefix and the instance path.
+proc sim::mixer_scope {} {
+    variable root
+    set netlist $::env(SIGNOFF_NETLIST)
+    if {![file isfile $netlist] || ![file readable $netlist]} {
+        error "cannot read netlist $netlist"
+    }
+    set fh [open $netlist]
+    set text [string tolower [read $fh]]
+    close $fh
+    if {[regexp -indices {(?n)^\s*\.subckt\s+siemix_core\s} $text start]} {
+        set body [string range $text [lindex $start 0] end]
+        set end [string first "\n.ends" $body]
+        if {$end < 0} {
+            error "siemix_core in $netlist has no .ends"
+        }
+        set body [string range $body 0 $end]
+        if {![regexp {(?n)^\s*x\S*\s.*\ssiemix_mixer\s*$} $body]} {
+            return [dict create netlist $netlist subckt siemix_core prefix xmixer_ path xdut.xcore]
+        }
+    }
+    if {![regexp {(?n)^\s*\.subckt\s+siemix_mixer\s} $text]} {
+        set netlist [file join $root spice siemix_mixer.sp]
+    }
+    return [dict create netlist $netlist subckt siemix_mixer prefix {} path xdut.xcore.xmixer]
+}
+
+# The mixer's MOS of one model as {name terminals}, with the nets named as in the mixer's
+# own subcircuit. On a flat core a mixer device is one with a terminal on a net of the
+# mixer's own, which every mixer device has; the core nets at the mixer's ports take the
+# port's name (vmix is the mixer's vdd).
+proc sim::mixer_mos {model} {
+    set scope [mixer_scope]
+    set devices [netlist_devices [dict get $scope netlist] [dict get $scope subckt] $model]
+    set prefix [dict get $scope prefix]
+    if {$prefix eq ""} {
+        return $devices
+    }
+    set result {}
+    foreach device $devices {
+        lassign $device name terminals
+        set own 0
+        set nets {}
+        foreach net $terminals {
+            if {[string match $prefix* $net]} {
+                set own 1
+                lappend nets [string range $net [string length $prefix] end]
+            } elseif {$net eq "vmix"} {
+                lappend nets vdd
+            } else {
+                lappend nets $net
+            }
+        }
+        if {$own} {
+            lappend result [list $name $nets]
+        }
+    }
+    return $result
+}
+
+# A mixer net as a node name for the bench decks.
+proc sim::mixer_node {net} {
+    set scope [mixer_scope]
+    if {[dict get $scope prefix] eq ""} {
+        return [dict get $scope path].$net
+    }
+    return [dict get $scope path].[dict get $scope prefix]$net
+}
+
 # The RF pair and tail of the mixer, found by their nets in the netlist that signoff supplies.
 proc sim::mixer_devices {} {
-    set netlist $::env(SIGNOFF_NETLIST)
+    set scope [mixer_scope]
+    set netlist [dict get $scope netlist]
+    set subckt [dict get $scope subckt]
+    set p [dict get $scope prefix]
     set groups [dict create \
         rf_pair [concat \
-            [find_devices $netlist siemix_mixer sg13_lv_nmos {drainp gatep tail}] \
-            [find_devices $netlist siemix_mixer sg13_lv_nmos {drainn gaten tail}]] \
-        tail [find_devices $netlist siemix_mixer sg13_lv_nmos {tail vtail vss}]]
+            [find_devices $netlist $subckt sg13_lv_nmos [list ${p}drainp ${p}gatep ${p}tail]] \
+            [find_devices $netlist $subckt sg13_lv_nmos [list ${p}drainn ${p}gaten ${p}tail]]] \
+        tail [find_devices $netlist $subckt sg13_lv_nmos [list ${p}tail vtail vss]]]
     dict for {group names} $groups {
         if {[llength $names] == 0} {
-            error "no $group device of siemix_mixer found in $netlist"
+            error "no $group device of the mixer found in $netlist"
         }
     }
     return $groups
 }
 
-# Probe of one quantity of a kit MOS instance inside the mixer.
+# Probe of one quantity of a kit MOS instance of the mixer.
 proc sim::mixer_probe {name model quantity} {
-    return "@n.xdut.xmixer.$name.n$model\[$quantity\]"
+    return "@n.[dict get [mixer_scope] path].$name.n$model\[$quantity\]"
 }

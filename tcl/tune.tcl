@@ -251,10 +251,8 @@ proc tune::result {corner mode} {
         }
     }
     set cells [Read [file join $dir cells.spice]]
-    foreach block {siemix_balun siemix_bank} {
-        if {![regexp -line "^\\*\\s*$block, extracted" $cells]} {
-            error "$block was not simulated from its extraction (run make pex)"
-        }
+    if {![regexp -line {^\*\s*siemix_core, extracted} $cells]} {
+        error "siemix_core was not simulated from its extraction (run make pex)"
     }
     set figures [required [figures [Read [file join $dir command.log]]]]
     return [list [setting [Read [file join $dir header.spice]]] $figures]

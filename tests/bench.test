@@ -394,6 +394,72 @@ test post-pd_leak-3 {a missing low-power record fails} -body {
     list $status [regexp {idd_pd_lp_ua =} $output]
 } -result {1 0}
 
+# MIXER SCOPE
+
+set flat_core ".subckt siemix_core vdd vss outp outn vrf vtail hg vmix
+X4 xmixer_drainp xmixer_gatep xmixer_tail vss sg13_lv_nmos w=2.5u l=0.13u
+X5 xmixer_tail vtail vss vss sg13_lv_nmos w=2u l=0.26u
+X6 xmixer_drainn xmixer_gaten xmixer_tail vss sg13_lv_nmos w=2.5u l=0.13u
+X7 xmixer_bleed_mid xmixer_bleed_mid vmix vmix sg13_lv_pmos w=3.2u l=0.3u
+X8 xbias_mid vrf vss vss sg13_lv_nmos w=1u l=0.13u
+.ends siemix_core
+"
+set held_core ".subckt siemix_core vdd vss outp outn
+xmixer outp outn lop lon ifp ifn vrf vtail hg vmix vss siemix_mixer
+.ends siemix_core
+.subckt siemix_mixer outp outn lop lon ifp ifn vrf vtail hg vdd vss
+X1 tail vtail vss vss sg13_lv_nmos w=2u l=0.26u
+X2 drainp gatep tail vss sg13_lv_nmos w=2.5u l=0.13u
+X3 drainn gaten tail vss sg13_lv_nmos w=2.5u l=0.13u
+.ends siemix_mixer
+"
+
+test mixer_scope-1 {a flat core names the mixer's nets with its instance prefix} -body {
+    set path [file join [scratch] cells.spice]
+    write_file $path $flat_core
+    with_signoff [list NETLIST $path] {
+        list [sim::mixer_node drainp] [sim::mixer_devices] [sim::mixer_probe x4 sg13_lv_nmos vds]
+    }
+} -result {xdut.xcore.xmixer_drainp {rf_pair {x4 x6} tail x5} {@n.xdut.xcore.x4.nsg13_lv_nmos[vds]}}
+
+test mixer_scope-2 {a core that holds the mixer as an instance keeps the hierarchy} -body {
+    set path [file join [scratch] cells.spice]
+    write_file $path $held_core
+    with_signoff [list NETLIST $path] {
+        list [sim::mixer_node tail] [sim::mixer_devices] [sim::mixer_probe x2 sg13_lv_nmos vdss]
+    }
+} -result {xdut.xcore.xmixer.tail {rf_pair {x2 x3} tail x1} {@n.xdut.xcore.xmixer.x2.nsg13_lv_nmos[vdss]}}
+
+test mixer_scope-3 {on a flat core only the mixer's devices are taken, with their own net names} -body {
+    set path [file join [scratch] cells.spice]
+    write_file $path $flat_core
+    with_signoff [list NETLIST $path] {
+        list [sim::mixer_mos sg13_lv_nmos] [sim::mixer_mos sg13_lv_pmos]
+    }
+} -result {{{x4 {drainp gatep tail vss}} {x5 {tail vtail vss vss}} {x6 {drainn gaten tail vss}}} {{x7 {bleed_mid bleed_mid vdd vdd}}}}
+
+test mixer_scope-4 {a netlist without the mixer reads the mixer's schematic} -body {
+    set path [file join [scratch] cells.spice]
+    write_file $path ".subckt siemix_balun a b\n.ends siemix_balun\n"
+    with_signoff [list NETLIST $path] {
+        list [file tail [dict get [sim::mixer_scope] netlist]] [sim::mixer_node drainp]
+    }
+} -result {siemix_mixer.sp xdut.xcore.xmixer.drainp}
+
+test mixer_scope-5 {a missing netlist fails} -body {
+    with_signoff [list NETLIST /nonexistent/cells.spice] {
+        sim::mixer_scope
+    }
+} -returnCodes error -result {cannot read netlist /nonexistent/cells.spice}
+
+test mixer_scope-6 {a core without its .ends fails} -body {
+    set path [file join [scratch] cells.spice]
+    write_file $path ".subckt siemix_core vdd vss\nX1 a b c d sg13_lv_nmos\n"
+    with_signoff [list NETLIST $path] {
+        sim::mixer_scope
+    }
+} -returnCodes error -match glob -result {siemix_core in * has no .ends}
+
 test post-1 {an unknown post fails} -body {
     lindex [post nothing] 0
 } -result 1

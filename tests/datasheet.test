@@ -101,18 +101,41 @@ test at-2 {a frequency the run did not reach fails} -body {
     cascade::at {frequency {1567236000.0} onoise_spectrum {4.4e-9}} onoise_spectrum 1575.42e6
 } -returnCodes error -result {no point at 1575.42e6 Hz in column onoise_spectrum}
 
-test stage-1 {the balun stage top loses the mixer and gains a test source} -setup {
+test stage-1 {the balun stage core loses the mixer and gains a test source} -setup {
     set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_stage_[pid]]
     file mkdir $scratch
+    set netlist [file join $scratch cells.spice]
+    set fh [open $netlist w]
+    puts $fh ".subckt siemix_balun rfin lgin gate src outp outn vb1 vcas vdd vss\n.ends siemix_balun"
+    close $fh
+    set saved [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
+    set env(SIGNOFF_NETLIST) $netlist
 } -body {
-    set fh [open [cascade::stage_top $scratch]]
+    set fh [open [cascade::stage_core $scratch]]
     set text [read $fh]
     close $fh
     list [regexp -line {^x\S+ .* siemix_mixer$} $text] [regexp -line {^itest outn outp dc 0 ac \{testac\}$} $text] \
-        [regexp -line "^\\.include [file join $project spice coils.sp]\$" $text]
+        [regexp -line {^xbalun } $text]
 } -cleanup {
+    set env(SIGNOFF_NETLIST) $saved
     file delete -force $scratch
 } -result {0 1 1}
+
+test stage-2 {a flat extracted core is refused} -setup {
+    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_stage_[pid]]
+    file mkdir $scratch
+    set netlist [file join $scratch cells.spice]
+    set fh [open $netlist w]
+    puts $fh ".subckt siemix_core vdd vss outp outn\nX1 xmixer_drainp xmixer_gatep xmixer_tail vss sg13_lv_nmos w=1u\n.ends siemix_core"
+    close $fh
+    set saved [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
+    set env(SIGNOFF_NETLIST) $netlist
+} -body {
+    cascade::stage_core $scratch
+} -cleanup {
+    set env(SIGNOFF_NETLIST) $saved
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*flat extracted core*}
 
 # JSON
 
