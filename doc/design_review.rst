@@ -15,9 +15,9 @@ through by hand and with operating points. The reading found the two faults
 now listed under R17 and the 12-times bleed answers both. Findings R18 to R27
 came from a review of the signed-off core, which ran 30 mismatch samples of the
 mixer's operating point on the extracted core and conv at three LO common
-modes, and from a reading of the revised plan. R18, R19 and R22 to R27 are
-entered below with their fixes. R20 and R21 belong to later work and are
-entered when it is built.
+modes, and from a reading of the revised plan. R18, R19 and R21 to R27 are
+entered below with their fixes. R20 belongs to later work and is entered
+when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +43,9 @@ entered when it is built.
        extracted netlists, so a fault that patches only a schematic changes
        nothing.
      - major
-     - A fault in a drawn block patches both the schematic and
-       ``layout/core.tcl`` and rebuilds with ``make layout pex``.
-     - The ``missing_tie`` fault patches ``layout/core.tcl`` and rebuilds with
+     - A fault in a drawn block patches both the schematic and the block's
+       layout script and rebuilds with ``make layout pex``.
+     - The ``missing_tie`` fault patches ``layout/siemix_balun.tcl`` and rebuilds with
        ``make layout``. The mixer-load fault waits for the model and is
        listed in ``signoff/pending``.
    * - R3
@@ -186,7 +186,7 @@ entered when it is built.
        at its worst corner was 21.7 dB, so the fault would pass the 12 dB row.
      - major
      - The load fault is a dropped zero in the load length, in the schematic
-       and in ``layout/core.tcl``, caught by the model's low-power gain row.
+       and in ``layout/siemix_mixer.tcl``, caught by the model's low-power gain row.
      - Waits for the model; listed in ``signoff/pending``.
    * - R16
      - The wake benches took 370 to 411 s a corner, and the model bench and
@@ -239,6 +239,23 @@ entered when it is built.
        centre of the window common to all of them.
      - ``doc/lo_window.md`` (``make window``); tcltests ``parameters-*``,
        ``bench_parameters-1`` and ``lo_common_mode-*``.
+   * - R21
+     - Bias and power-down were simulated as schematics with no wire loads,
+       and nothing carried the wiring between the three drawn cells (tank
+       ends to bank and mixer, bias lines, the mixer's supply header). The
+       bank range of 250 MHz at ss_hot was judged with schematic balun and
+       mixer, in high gain only.
+     - major
+     - Bias and power-down are drawn, and the top cell ``siemix_core``
+       places the five blocks and routes the tank ends as a mirrored pair,
+       the bias and mode lines, the supply trunks and the pins, with the
+       coils left as pins. Every row of the main configuration runs on its
+       extraction, and the bank sections were trimmed on it. The range on
+       the routed core stays 0.7 MHz short at ss_cold (open item).
+     - DRC, LVS and the ``bank_range`` row in both modes in the top cell's
+       configuration, the bias and power-down configurations with their own
+       rows, and every row of the main configuration on the extracted top
+       cell.
    * - R22
      - The phase, s11, nf and wake decks ran at a fixed code 9 while the tuned
        code spans 2 to 10 over the corners. Power-down current was never run
