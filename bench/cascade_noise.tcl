@@ -133,37 +133,72 @@ proc cascade::deck {title params control {sparse 0}} {
     return $text
 }
 
-# The core with the mixer instance taken out and a test current source across the tank
-# ends, written into dir. The mixer is AC-coupled and draws no bias current, so the
-# operating point of the balun stays as it is in the chip. A flat extracted core has no
-# mixer instance to take out.
+# The core without the mixer and with a test current source across the tank ends, written
+# into dir. The mixer is AC-coupled and draws no bias current, so the operating point of
+# the balun stays as it is in the chip. Returns the file that the stage replaces and the
+# stage. On a hierarchical core the mixer instance goes; on the flat extracted core every
+# element on a net of the mixer's own goes, with the wiring capacitance between such a
+# net and the rest.
 proc cascade::stage_core {dir} {
     global root
-    if {[dict get [sim::mixer_scope] prefix] ne ""} {
-        error "the netlist holds a flat extracted core, whose mixer cannot be taken out; run this bench on a hierarchical core"
+    set scope [sim::mixer_scope]
+    set prefix [dict get $scope prefix]
+    if {$prefix eq ""} {
+        set source [file join $root spice siemix_core.sp]
+    } else {
+        set source [dict get $scope netlist]
     }
-    set fh [open [file join $root spice siemix_core.sp]]
+    set fh [open $source]
     set text [read $fh]
     close $fh
+
+    # continuation lines joined, so an element is one line
     set lines {}
-    set removed 0
     foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[string index [lindex $words 0] 0] eq "x" && [lindex $words end] eq "siemix_mixer"} {
-            incr removed
-            continue
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
         }
-        if {[lindex $words 0] eq ".ends"} {
-            lappend lines "itest outn outp dc 0 ac {testac}"
-        }
-        lappend lines $line
     }
-    if {$removed != 1} {
+
+    set kept {}
+    set removed 0
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "siemix_core"}]
+        } elseif {$first eq ".ends" && $inside} {
+            lappend kept "itest outn outp dc 0 ac {testac}"
+            set inside 0
+        } elseif {$inside && [regexp {^[a-z]} $first]} {
+            if {$prefix eq ""} {
+                set drop [expr {[string index $first 0] eq "x" && [lindex $words end] eq "siemix_mixer"}]
+            } else {
+                set drop 0
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} { break }
+                    if {[string match $prefix* $word]} { set drop 1 }
+                }
+            }
+            if {$drop} {
+                incr removed
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    if {$prefix eq "" && $removed != 1} {
         error "spice/siemix_core.sp holds $removed mixer instances, expected one"
     }
+    if {$removed == 0} {
+        error "no mixer element found in the siemix_core of $source"
+    }
     set path [file join $dir siemix_stage.sp]
-    sim::write $path [join $lines \n]
-    return $path
+    sim::write $path [join $kept \n]
+    return [list $source $path]
 }
 
 proc cascade::main {} {
@@ -212,9 +247,10 @@ proc cascade::main {} {
         "rusage totalcputime"]
     set text [deck "cascade noise, balun stage without the mixer" \
         [list {*}$params testac=0] [join $control \n]]
-    set text [string map [list ".include [file join $root spice siemix_core.sp]" ".include $stage"] $text]
+    lassign $stage source stage
+    set text [string map [list ".include $source" ".include $stage"] $text]
     if {[string first ".include $stage" $text] < 0} {
-        error "the chip deck does not include spice/siemix_core.sp, so the mixer cannot be taken out"
+        error "the chip deck does not include $source, so the mixer cannot be taken out"
     }
     sim::write [file join $dir stage.sp] $text
     set seconds [expr {$seconds + [sim::seconds [sim::run $dir stage.sp]]}]

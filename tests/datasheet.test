@@ -111,22 +111,48 @@ test stage-1 {the balun stage core loses the mixer and gains a test source} -set
     set saved [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
     set env(SIGNOFF_NETLIST) $netlist
 } -body {
-    set fh [open [cascade::stage_core $scratch]]
+    lassign [cascade::stage_core $scratch] source stage
+    set fh [open $stage]
     set text [read $fh]
     close $fh
-    list [regexp -line {^x\S+ .* siemix_mixer$} $text] [regexp -line {^itest outn outp dc 0 ac \{testac\}$} $text] \
-        [regexp -line {^xbalun } $text]
+    list [file tail $source] [regexp -line {^x\S+ .* siemix_mixer$} $text] \
+        [regexp -line {^itest outn outp dc 0 ac \{testac\}$} $text] [regexp -line {^xbalun } $text]
 } -cleanup {
     set env(SIGNOFF_NETLIST) $saved
     file delete -force $scratch
-} -result {0 1 1}
+} -result {siemix_core.sp 0 1 1}
 
-test stage-2 {a flat extracted core is refused} -setup {
+test stage-2 {a flat extracted core loses every element on a mixer net, and nothing else} -setup {
     set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_stage_[pid]]
     file mkdir $scratch
     set netlist [file join $scratch cells.spice]
     set fh [open $netlist w]
-    puts $fh ".subckt siemix_core vdd vss outp outn\nX1 xmixer_drainp xmixer_gatep xmixer_tail vss sg13_lv_nmos w=1u\n.ends siemix_core"
+    puts $fh [join [list ".subckt siemix_core vdd vss outp outn" \
+        "X1 xmixer_drainp xmixer_gatep xmixer_tail vss sg13_lv_nmos w=1u" \
+        "X2 outp gate" "+ src vss sg13_lv_nmos w=120u" \
+        "X3 outp xmixer_gatep cap_cmim w=28u l=28u" \
+        "C4 outp xmixer_gatep 1e-16" "C5 outp vss 3e-14" ".ends siemix_core"] \n]
+    close $fh
+    set saved [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
+    set env(SIGNOFF_NETLIST) $netlist
+} -body {
+    lassign [cascade::stage_core $scratch] source stage
+    set fh [open $stage]
+    set text [read $fh]
+    close $fh
+    list [expr {$source eq $netlist}] [regexp -all -line {^[XC]\d} $text] [regexp -line {^X2 outp gate  src} $text] \
+        [regexp -line {^C5 } $text] [regexp -line {^itest outn outp dc 0 ac \{testac\}$} $text]
+} -cleanup {
+    set env(SIGNOFF_NETLIST) $saved
+    file delete -force $scratch
+} -result {1 2 1 1 1}
+
+test stage-3 {a flat core without any mixer element fails} -setup {
+    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_stage_[pid]]
+    file mkdir $scratch
+    set netlist [file join $scratch cells.spice]
+    set fh [open $netlist w]
+    puts $fh ".subckt siemix_core vdd vss outp outn\nX1 outp gate src vss sg13_lv_nmos w=1u\n.ends siemix_core"
     close $fh
     set saved [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
     set env(SIGNOFF_NETLIST) $netlist
@@ -135,7 +161,7 @@ test stage-2 {a flat extracted core is refused} -setup {
 } -cleanup {
     set env(SIGNOFF_NETLIST) $saved
     file delete -force $scratch
-} -returnCodes error -match glob -result {*flat extracted core*}
+} -returnCodes error -match glob -result {no mixer element found in the siemix_core of *}
 
 # JSON
 
