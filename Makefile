@@ -115,8 +115,11 @@ datasheet: pex
 	tclsh tcl/datasheet.tcl
 
 # The main configuration runs alone, because more ngspice runs than cores halve the
-# machine's throughput. The tcltests, and the block configurations with four jobs each, follow
-# it side by side, and their logs follow its own.
+# machine's throughput. The tcltests and the block configurations follow it side by side,
+# and their logs follow its own. The mixer's configuration holds most of their work (60
+# mismatch runs), so it takes six jobs and the balun's two; the others finish in a minute.
+JOBS_siemix_mixer := 6
+JOBS_siemix_balun := 2
 test: pex
 	@status=0; rm -rf build/test; mkdir -p build/test; pids=""; \
 	$(MODEL_TESTBENCH) || status=1; \
@@ -124,7 +127,9 @@ test: pex
 	tclsh tests/all.tcl > build/test/tcltests.log 2>&1 & pids="$$pids $$!"; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
-	  signoff run $$config -j 4 > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); \
+	  case $$name in siemix_mixer) jobs=$(JOBS_siemix_mixer);; siemix_balun) jobs=$(JOBS_siemix_balun);; *) jobs=1;; esac; \
+	  signoff run $$config -j $$jobs > build/test/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/test/*.log; do echo; echo "== $$log"; cat $$log; done; \

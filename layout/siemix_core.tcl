@@ -11,8 +11,8 @@ namespace eval siemix_core {
 
     # SUPPLY TRUNKS
     # Every current of the core except the balun's, which flows through the coils, comes
-    # down these: 1.3 mA at most, of which 0.9 mA is the mixer's. At 4 um they carry a
-    # third of the kit's 2 mA/um for Metal3 and Metal4 at 105 C.
+    # down these: about 1.2 mA in high gain, of which 0.9 mA is the mixer's. At 4 um they
+    # carry a seventh of the kit's 2 mA/um for Metal3 and Metal4 at 105 C.
     variable vdd_trunk {0.5 4.5}    ;# Metal4
     variable vss_trunk {5.5 9.5}    ;# Metal3
 

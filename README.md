@@ -2,7 +2,7 @@
 
 Siemix is the in-phase receive path of a duty-cycled GNSS L1 front end in IHP SG13G2. It takes 1575.42 MHz from a 50 ohm source and delivers a differential IF at 4.092 MHz. An inductively degenerated cascode stage drives one end of a centre-tapped tank whose tap sits at vdd, so the two tank ends swing 180 degrees apart and feed a double-balanced Gilbert mixer directly. A 4-bit cmim bank across the tank ends tunes the band. Cascode current mirrors from a 4 uA reference set a high-gain or a low-power mode, and a power-down block gates the mirrors, clamps every bias node and switches off the mixer's supply rail.
 
-The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils LG, LS and the tapped tank are the locked lumped models with a Q of 8 and a tap coupling of 0.8, outside the drawn core. The balun, the bank and the mixer are drawn in `layout/core.tcl` with the kit's Magic device generators, pass the kit's DRC and LVS through `signoff`, and every row is judged on their extracted netlists. The bias and power-down blocks stay schematic.
+The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils LG, LS and the tapped tank are the locked lumped models with a Q of 8 and a tap coupling of 0.8, outside the drawn core. The five blocks are drawn with the kit's Magic device generators, one layout script a cell under `layout/`, and the top cell `siemix_core` places and routes them into one macro. Every cell passes the kit's DRC and LVS through `signoff`, and every row of the main configuration is judged on the extraction of the top cell.
 
 ```
               CB      LG                 outp ──┬────────────┬──────── Gilbert ── ifp
@@ -87,6 +87,9 @@ The wake-up and mode-change times are the transistors' and the model's alike, si
 | en | input | 1 runs, 0 powers down |
 | mode | input | 1 high gain, 0 low power |
 | code3 to code0 | input | bank code, code0 is the LSB, a 1 adds capacitance |
+| lgin, gate | coil | the ends of LG: lgin after the DC block CB, gate at M1 |
+| src | coil | M1's source, LS goes from here to vss |
+| outp, outn | coil | the tank ends, with the tank's centre tap on vdd |
 
 The LO is a 1571.328 MHz sine of 300 mV peak on each side from 50 ohm per side, at a common mode of 0.93 V. In power-down the mixer rail (vmix) is cut by a PMOS header, so the next stage's IF loads draw nothing through the mixer loads and ifp and ifn fall to vss. The bench's 4 uA reference is not drawn from vdd and is dumped to vss in power-down; the system should switch it off as well.
 
@@ -138,8 +141,8 @@ Two commands set up and run everything on a machine with the tools below:
 
 | Target | Does |
 |---|---|
-| `make layout` | draws the three cells with Magic into `build/gds` |
-| `make drc`, `make lvs` | the kit's DRC and LVS of each drawn cell through its `signoff/siemix_*.toml` |
+| `make layout` | draws the five blocks and the top cell with Magic into `build/gds` |
+| `make drc`, `make lvs` | the kit's DRC and LVS of each drawn cell and the top cell through its `signoff/siemix_*.toml` |
 | `make pex` | Magic's extraction through `signoff extract`, reduced by `tcl/reduce.tcl` into `build/pex` |
 | `make post` | one bench on the extracted core |
 | `make tune CORNER=ss MODE=lp` | the trim search on the extracted core, written to `doc/tune_<corner>_<mode>.md`; without CORNER every corner and crossing, without MODE both modes |
@@ -157,15 +160,22 @@ The project needs these tools:
 
 ## Drawn core
 
+`layout/build.tcl` runs the cell scripts under `layout/` in Magic (`make layout`): the five blocks, then the top cell, with the procedures they share in `layout/cells.tcl`. Sizes are the GDS bounding boxes of commit 9633ce4, and the areas the same as `signoff` prints.
+
 | Cell | Size | Contents and matching |
 |---|---|---|
-| siemix_balun | 132.5 x 70.7 um | CB as four 29 um plates, the folded bias rsil, CEX, M1 under the cascode, the outn dummy beside the cascode and mirrored with it, one substrate tie ring around the three transistors |
-| siemix_bank | 101 x 86 um | symmetric about its horizontal centre line, outp above and outn below, split switches, pull resistors in a flat band, four driver pairs |
-| siemix_mixer | 108 x 83 um | mirrored about its vertical centre line, common-centroid quad (ABBA over BAAB), interdigitated RF pair with end dummies, tail under the pair with the bleed's reference stack (a 1/16 tail copy in two rows under its RF copy) on the axis below it, the bleed sources mirrored either side of their reference diodes in one n-well, the low-power switch beside them, loads, IF plates and coupling caps |
+| siemix_balun | 132.6 x 70.7 um (9373 um2) | CB as four 29 um plates, the folded bias rsil, CEX, M1 under the cascode, the outn dummy beside the cascode and mirrored with it, one substrate tie ring around the three transistors |
+| siemix_bank | 102.4 x 85.8 um (8785 um2) | symmetric about its centre line, outp on one side and outn on the other, split switches, pull resistors in a flat band, four driver pairs |
+| siemix_mixer | 108 x 83 um (8964 um2) | mirrored about its vertical centre line, common-centroid quad (ABBA over BAAB), interdigitated RF pair with end dummies, tail under the pair with the bleed's reference stack (a 1/16 tail copy in two rows under its RF copy) on the axis below it, the bleed sources mirrored either side of their reference diodes in one n-well, the low-power switch beside them, loads, IF plates and coupling caps |
+| siemix_bias | 54.6 x 60.6 um (3309 um2) | the PMOS mirror as two rows of interdigitated two-finger units with a dummy at each end, the NMOS reference and its copies interdigitated with end dummies, the tail replica in the mixer's finger sizes and orientation, the M1 replica's rsil across the cell from the mode switches and power-down devices |
+| siemix_pwrdn | 30.6 x 22.2 um (679 um2) | the logic on the left, each clamp above the pin of the node it clamps, the 40-finger header above the vdd rail with a 3 um vmix strap |
+| siemix_core | 190.5 x 283 um (53912 um2) | the five blocks placed and routed, the coil nodes as pins |
 
-Magic extracts every MOS finger and every folded rsil piece as a device of its own, which made the extracted chain transient more than ten times slower than the schematic. `tcl/reduce.tcl` merges fingers with equal nets into multi-finger devices and folds the long bias and pull resistor chains (20 pieces) into one resistor each, as `signoff` compares them with the schematic. Those folded resistors read 3.5% low, because one pair of end contacts stands for twenty, and they carry no DC current. The mixer loads and the balun's bias resistor stay piece by piece. Pictures of the cells are `doc/siemix_balun.png`, `doc/siemix_bank.png` and `doc/siemix_mixer.png`.
+The top cell stacks the balun, the bank (turned a quarter) and the mixer on one centre line, the mirror line of the cascode and its dummy, so the tank ends run as mirror images: TopMetal1 2 um wide from the balun's drains out to the bank's rails and on to the mixer's input plates, where the pair lands on Metal5 under the RF gate plates. On the extracted top cell of commit 9633ce4 outp carries 101.5 fF of wiring capacitance and outn 99.1 fF, against 90.6 fF on each in the three drawn blocks alone. Bias and power-down sit in a column beside the bank and the mixer. Metal3 tracks in the channels above and below the bank carry the code, bias and mode lines, with Metal2 drops to the pins, and vcas runs up beside the bank on TopMetal1. Two 4 um supply trunks down the left edge (vdd on Metal4, vss on Metal3) carry every current of the core but the balun's, which flows through the coils: 1.14 mA at tt and 1.19 mA at ff_cold in high gain (operating points of the conv_hg decks of the clean-clone run of commit abf54c9), a seventh of the kit's 2 mA/um for those metals at 105 C. The code, reference, enable and mode pins and the RF input are on the left edge, the LO and IF pins on the top edge, and the coil nodes are pins on the metal where the coils land.
 
-The own rule script `layout/rules.py` measures LU.b and the wide-metal spacing rules of the specification on the three cells (bench `layout_rules`), with its tests on generated layouts in `tests/rules.test`.
+Magic extracts every MOS finger and every folded rsil piece as a device of its own, which made the extracted chain transient more than ten times slower than the schematic. `tcl/reduce.tcl` merges fingers with equal nets into multi-finger devices and folds the long bias and pull resistor chains (20 pieces) into one resistor each, as `signoff` compares them with the schematic. Those folded resistors read 3.5% low, because one pair of end contacts stands for twenty, and they carry no DC current. The mixer loads and the balun's bias resistor stay piece by piece. Pictures of the cells and of the top cell are `doc/siemix_*.png` (`make pictures`).
+
+The own rule script `layout/rules.py` measures LU.b and the wide-metal spacing rules of the specification on the five blocks and the top cell (bench `layout_rules`), with its tests on generated layouts in `tests/rules.test`.
 
 The mixer's bleed depends on the mode (review finding R17): in high gain the PMOS sources carry three quarters of each RF pair current, and in low power a second reference diode, switched in by hg, cuts that to half. The mixer therefore has an hg port beside the ports of the architecture's block table. `doc/failure_mixer_lp_gain.md` holds the attempts and their figures.
 
