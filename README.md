@@ -17,24 +17,24 @@ The circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim. The coils L
 
 ## Results
 
-The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit b186fa2. The balun, bank and mixer were simulated from their extracted layouts, reduced as described under Drawn core, and bias and power-down from their schematics, with the locked lumped coils. signoff's own table prints these rows as "met on the schematic"; its cell listing of every run shows the three drawn blocks as extracted by the project and only bias and power-down as schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the LO common mode is 0.93 V. Every bench that needs a bank code ran at the tuned code of its own corner, mode and sample. Every row was met, all three faults were caught, and all four configurations gave SIGNOFF PASS. `doc/datasheet.md` still holds the run of commit 0eb2476 and was not regenerated.
+The figures below are from `signoff run` on each configuration in `signoff/`, run by `.ci/run` in a clean clone of commit f2e899b, whose circuit and layout are those of the final commit (the run of abf54c9 printed the same figures). Every row of the main configuration was simulated on the extraction of the top cell `siemix_core`, reduced as described under Drawn core, with the locked lumped coils, and signoff's table marks none of them as met on the schematic. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the LO common mode is 0.93 V. Every bench that needs a bank code ran at the tuned code of its own corner, mode and sample. Every row of the main configuration was met, all three faults were caught, and the main, balun, bank, mixer, bias and power-down configurations gave SIGNOFF PASS. The top cell's own configuration misses the bank range at ss_cold (see Open items). `doc/datasheet.md` still holds the run of commit 0eb2476 and was not regenerated.
 
 | Figure | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | High-gain conversion gain, tuned code | at least 18 dB | 29.0 dB | 27.5 dB (ff_cold) | conv_hg |
-| Low-power conversion gain, tuned code | at least 12 dB | 22.4 dB | 21.4 dB (ff_cold) | conv_lp |
-| High-gain S11, 1545 to 1605 MHz | at most -10 dB | -19.7 dB | -13.4 dB (ff_cold) | s11_hg |
-| Balun phase difference, high gain | 180 +/- 8 deg | 182.1 deg | 182.1 deg (ff_cold) | phase_hg |
+| Low-power conversion gain, tuned code | at least 12 dB | 22.4 dB | 21.3 dB (ff_cold) | conv_lp |
+| High-gain S11, 1545 to 1605 MHz | at most -10 dB | -19.5 dB | -13.4 dB (ff_cold) | s11_hg |
+| Balun phase difference, high gain | 180 +/- 8 deg | 182.2 deg | 182.2 deg (ff_cold) | phase_hg |
 | Balun phase difference, low power | 180 +/- 8 deg | 182.0 deg | 182.0 deg (tt) | phase_lp |
-| Balun phase, 30 mismatch samples at tt | 180 +/- 8 deg | 182.08 to 182.16 deg (hg), 181.97 to 182.01 deg (lp) | | phase_hg, phase_lp |
+| Balun phase, 30 mismatch samples at tt | 180 +/- 8 deg | 181.87 to 182.22 deg (hg), 182.03 to 182.07 deg (lp) | | phase_hg, phase_lp |
 | Balun noise figure, high gain | at most 5.5 dB | 3.1 dB | 4.0 dB (ss_hot) | nf_hg |
 | Wake-up, en to gain within 1 dB | at most 2 us | 0.31 us (hg), 0.43 us (lp) | 0.55 us (lp, ss_hot and ss_cold) | wake_hg, wake_lp |
 | High-gain supply current | at most 4.5 mA at tt | 3.59 mA | | conv_hg |
-| Model against transistors, conversion gain, both modes | at most 1 dB | 0.41 dB | 0.55 dB (ff_cold) | model |
-| Amplitude imbalance (stretch) | below 1.5 dB | 0.30 dB | 0.33 dB (ss_cold, lp) | phase_hg, phase_lp |
-| Low-power S11 (stretch) | below -10 dB | -17.5 dB | -12.6 dB (ss_hot) | s11_lp |
+| Model against transistors, conversion gain, both modes | at most 1 dB | 0.38 dB | 0.58 dB (ff_cold) | model |
+| Amplitude imbalance (stretch) | below 1.5 dB | 0.30 dB | 0.32 dB (ss_cold, lp) | phase_hg, phase_lp |
+| Low-power S11 (stretch) | below -10 dB | -17.7 dB | -12.6 dB (ss_hot) | s11_lp |
 
-The phase rows moved from 181.7 to 184.5 degrees at the fixed code 9 of earlier runs to 181.8 to 182.1 degrees at the tuned codes, and the low-power wake-up at the slow corners from 0.43 to 0.55 us, because those benches now run at codes 2 to 10 in place of 9. The other rows held their earlier figures.
+Against the run of commit b186fa2, on the three drawn blocks with schematic bias and power-down, the rows moved by at most 0.1 dB, 0.2 dB of S11, 0.1 degree and 0.03 dB of model error, and the tuned codes, the wake-up and the mode-change times did not move.
 
 The project's own rows, from the same runs:
 
@@ -48,7 +48,7 @@ The project's own rows, from the same runs:
 | LO common mode 50 mV off the stated value | as above | | 79.9 mV under drive at 0.88 V (ss_hot, lp); 0.264 V switch Vds at 0.98 V (ff_hot_wcs, hg) | mixer_op |
 | Tuned bank code | 1 to 14 | 6 | 2 (ss_hot, ss_cold) and 10 (ff_cold) | conv_hg, conv_lp |
 | Tuned code less the committed tune record's | 0 | 0 | 0 at every corner, both modes | conv_hg, conv_lp |
-| Supply current with en low | at most 1 uA | 0.013 uA | 0.022 uA (ff_cold) | wake_hg, wake_lp |
+| Supply current with en low | at most 1 uA | 0.014 uA | 0.021 uA (ff_cold) | wake_hg, wake_lp |
 | Supply current with en low at ff_hot_high (ff, 1.32 V, 85 C) | at most 1 uA | | 0.722 uA (hg), 0.721 uA (lp) | pd_leak |
 | 1 dB wake-up of the model bench's transient, high gain | at most 2 us | 0.37 us | 0.37 us (tt, ss_hot, ss_cold) | model |
 | Mode change, high gain to low power, to within 1 dB | at most 2 us | 0.24 us | 0.31 us (ss_hot) | model |
@@ -59,19 +59,24 @@ The project's own rows, from the same runs:
 | Mixer conversion gain under LO drive, low power | at least 3 dB | | 3.33 dB (ff_cold) | mixer_lo |
 | Balun ring kept over 3 ns after a charge kick, both modes | at most 0.5 | 0.29 (hg), 0.19 (lp) | 0.41 (ss_hot, hg); 0.25 (ss_hot, lp) | ring |
 | Smallest real part of the input impedance, 0.1 to 200 GHz | above 0 ohm | | 0.29 ohm (ss_hot) | ring |
-| Bank range, code 0 to 15, high gain | at least 240 MHz | 245 MHz | 244 MHz (ss_hot) | bank |
-| Largest bank step, high gain | at most 20 MHz | 19.85 MHz | 19.94 MHz (ff_cold) | bank |
+| Bank range, code 0 to 15, high gain, schematic balun and mixer | at least 240 MHz | 245 MHz | 244 MHz (ss_hot) | bank |
+| Bank range, code 0 to 15, both modes, whole extracted core | at least 240 MHz | 241.8 MHz | 239.28 MHz (ss_cold, lp), missed; 240.38 MHz (ss_hot, lp) | bank |
+| Largest bank step, high gain, whole extracted core | at most 20 MHz | 19.77 MHz | 19.85 MHz (ff_cold) | bank |
+| Bias supply current against the design sum of its branches, hg / lp | 0.9 to 1.1 | 0.994 / 1.001 | 0.940 / 0.963 (ss_hot) | bias |
+| Lowest and highest mirror device current against design, outputs held | at least 0.8, at most 1.25 | 0.995, 1.074 | 0.963 (ss_hot), 1.119 (ff_cold) | bias |
+| vb1, vcas, vrf and vtail 0.1 us after en falls | at most 20 mV from vss | 1.9 mV (vb1) | 2.8 mV (vb1, ss_hot) | pwrdn |
+| Header drop at 0.88 mA with en high | at most 20 mV | 12.7 mV | 17.6 mV (ss_hot) | pwrdn |
 
-The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows, the ff_hot_wcs crossing, and ff_hot_high for the power-down current alone, and the balun and bank rows run at tt, ss_hot and ff_cold. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read about 359 degrees on phase_hg, the missing balun tie left 3 N+ areas beyond LU.b, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
+The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows, the ff_hot_wcs crossing, and ff_hot_high for the power-down current alone, and the balun, bank, bias and power-down rows run at tt, ss_hot and ff_cold, and the top cell's bank range at the four locked corners. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read about 359 degrees on phase_hg, the missing balun tie left 3 N+ areas beyond LU.b, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
 
 The model bench printed these figures of its own on the extracted core:
 
 | Corner | Code hg, lp | Transistors hg, lp | Model hg, lp | Mixer gain hg, lp | Wake-up | Mode change to lp, to hg |
 |---|---|---|---|---|---|---|
-| tt | 6, 6 | 29.05, 22.42 dB | 28.66, 22.01 dB | 7.90, 4.35 dB | 0.37 us | 0.24, 0.24 us |
-| ss_hot | 2, 2 | 29.82, 22.86 dB | 29.47, 22.47 dB | 9.38, 5.72 dB | 0.37 us | 0.31, 0.24 us |
-| ss_cold | 2, 2 | 29.20, 22.48 dB | 28.80, 22.08 dB | 8.41, 4.82 dB | 0.37 us | 0.24, 0.24 us |
-| ff_cold | 10, 10 | 27.54, 21.37 dB | 28.09, 21.92 dB | 6.85, 3.49 dB | 0.31 us | 0.24, 0.24 us |
+| tt | 6, 6 | 29.01, 22.39 dB | 28.65, 22.01 dB | 7.91, 4.37 dB | 0.37 us | 0.24, 0.24 us |
+| ss_hot | 2, 2 | 29.81, 22.85 dB | 29.48, 22.50 dB | 9.39, 5.74 dB | 0.37 us | 0.31, 0.24 us |
+| ss_cold | 2, 2 | 29.18, 22.47 dB | 28.81, 22.09 dB | 8.42, 4.83 dB | 0.37 us | 0.24, 0.24 us |
+| ff_cold | 10, 10 | 27.50, 21.34 dB | 28.08, 21.92 dB | 6.87, 3.51 dB | 0.31 us | 0.24, 0.24 us |
 
 The wake-up and mode-change times are the transistors' and the model's alike, since the model takes its delays from the same run. They resolve one IF window (0.244 us) and quarter-period steps of 0.061 us, so a mode change that settles within the first window reads 0.244 us. In a transient of the same kind with the bias lines saved, run on the extracted core of commit 64cec6a at tt and ss_cold with the mode edge 0.9 us after en, vb1 came within 6 mV of its new value 50 ns after each edge. The model's wake-up (0.37 us at tt) and the wake_hg bench's (0.31 us) differ by one step because en rises at 50 ns in the one and at 100 ns in the other, which moves the windows against the bias transient.
 
@@ -171,7 +176,7 @@ The project needs these tools:
 | siemix_pwrdn | 30.6 x 22.2 um (679 um2) | the logic on the left, each clamp above the pin of the node it clamps, the 40-finger header above the vdd rail with a 3 um vmix strap |
 | siemix_core | 190.5 x 283 um (53912 um2) | the five blocks placed and routed, the coil nodes as pins |
 
-The top cell stacks the balun, the bank (turned a quarter) and the mixer on one centre line, the mirror line of the cascode and its dummy, so the tank ends run as mirror images: TopMetal1 2 um wide from the balun's drains out to the bank's rails and on to the mixer's input plates, where the pair lands on Metal5 under the RF gate plates. On the extracted top cell of commit 9633ce4 outp carries 101.5 fF of wiring capacitance and outn 99.1 fF, against 90.6 fF on each in the three drawn blocks alone. Bias and power-down sit in a column beside the bank and the mixer. Metal3 tracks in the channels above and below the bank carry the code, bias and mode lines, with Metal2 drops to the pins, and vcas runs up beside the bank on TopMetal1. Two 4 um supply trunks down the left edge (vdd on Metal4, vss on Metal3) carry every current of the core but the balun's, which flows through the coils: 1.14 mA at tt and 1.19 mA at ff_cold in high gain (operating points of the conv_hg decks of the clean-clone run of commit abf54c9), a seventh of the kit's 2 mA/um for those metals at 105 C. The code, reference, enable and mode pins and the RF input are on the left edge, the LO and IF pins on the top edge, and the coil nodes are pins on the metal where the coils land.
+The top cell stacks the balun, the bank (turned a quarter) and the mixer on one centre line, the mirror line of the cascode and its dummy, so the tank ends run as mirror images: TopMetal1 2 um wide from the balun's drains out to the bank's rails and on to the mixer's input plates, where the pair lands on Metal5 under the RF gate plates. On the extracted top cell of commit 9633ce4 outp carries 101.5 fF of wiring capacitance and outn 99.1 fF, against 90.6 fF on each in the three drawn blocks alone. Bias and power-down sit in a column beside the bank and the mixer. Metal3 tracks in the channels above and below the bank carry the code, bias and mode lines, with Metal2 drops to the pins, and vcas runs up beside the bank on TopMetal1. Two 4 um supply trunks down the left edge (vdd on Metal4, vss on Metal3) carry every current of the core but the balun's, which flows through the coils: 1.14 mA at tt and 1.19 mA at ff_cold in high gain (operating points of the conv_hg decks of the clean-clone run of commit abf54c9, rerun with an operating point), a seventh of the kit's 2 mA/um for those metals at 105 C. The code, reference, enable and mode pins and the RF input are on the left edge, the LO and IF pins on the top edge, and the coil nodes are pins on the metal where the coils land.
 
 Magic extracts every MOS finger and every folded rsil piece as a device of its own, which made the extracted chain transient more than ten times slower than the schematic. `tcl/reduce.tcl` merges fingers with equal nets into multi-finger devices and folds the long bias and pull resistor chains (20 pieces) into one resistor each, as `signoff` compares them with the schematic. Those folded resistors read 3.5% low, because one pair of end contacts stands for twenty, and they carry no DC current. The mixer loads and the balun's bias resistor stay piece by piece. Pictures of the cells and of the top cell are `doc/siemix_*.png` (`make pictures`).
 
@@ -185,7 +190,7 @@ The mixer's load current is the tail current less the PMOS bleed, and the bleed 
 
 vrf comes from four 0.25/0.13 um diodes in parallel in the bias block, which halves the threshold sigma of the single diode to 11 mV. In high gain they carry 62.5 uA, which puts vrf about 26 mV higher than before and leaves the tail 64 mV beyond Vdsat at ff_hot_wcs, more than 20 mV plus three sigma. Low power keeps 40 uA, because its tail Vdsat is lower, and the RF pair gets the room instead.
 
-The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer in the clean-clone run of commit a3256a2 (SIGNOFF PASS, 25 of 25 rows met). The clean-clone run of commit b186fa2, which adds the two power-down rows at ff_hot_high, printed the same figures (27 of 27 rows met).
+The mixer's configuration holds these figures with 30 fixed-seed mismatch samples at ss_hot and ff_hot_wcs in both modes, and the window edges 50 mV either side of the stated LO common mode. The figures below are from `signoff run signoff/siemix_mixer.toml` on the extracted mixer in the clean-clone run of commit a3256a2 (SIGNOFF PASS, 25 of 25 rows met). The clean-clone run of commit b186fa2, which adds the two power-down rows at ff_hot_high, printed the same figures (27 of 27 rows met), and so did the run of commit f2e899b.
 
 | Row | Limit | ss_hot, worst of 30 | ff_hot_wcs, worst of 30 |
 |---|---|---|---|
@@ -200,37 +205,39 @@ The IF common mode spread by 17.7 mV (sigma, high gain) over the samples at ss_h
 
 ## Benches
 
-The main configuration runs alone on the 8 cores, with up to eight benches at once, and then its faults. The block configurations and the tcltests follow side by side. In the clean-clone run of commit b186fa2 the main configuration took 11.2 minutes and its faults 5.1 minutes, and the whole `.ci/run` took 25.4 minutes of wall time and 127 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16, R24). The main configuration with its faults took 16.3 minutes against 8.5 minutes in the run of commit a3256a2, most of the difference being the model bench's mode transient at the four corners and again in the mixer-load fault.
+The main configuration runs alone on the 8 cores, with up to eight benches at once, and then its faults. The block configurations and the tcltests follow side by side, the mixer's with six jobs, the balun's with two and the others with one. In the clean-clone run of commit f2e899b the main configuration took 12.6 minutes and its faults 7.1 minutes, and the whole `.ci/run` took 27.0 minutes of wall time and 143 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16, R24). The run of commit abf54c9, with four jobs for every block configuration, took 29.2 minutes.
 
-The table gives the ngspice time of each bench at a corner, the sum of the run times that ngspice reported for the bench's decks in that run, at tt and at the slowest locked corner. ngspice runs each deck on one thread, so this is close to its CPU time, but it also counts the time a run waited for a core under CI's load. The model bench runs its mode transient beside its four chain transients, so its wall time is about that of the mode transient and the AC sweeps.
+The table gives the ngspice time of each bench at a corner, the sum of the run times that ngspice reported for the bench's decks in the run of f2e899b, on the extracted top cell for the main configuration and on the extracted block with the other blocks as schematics for the block configurations, at tt and at the slowest locked corner. ngspice runs each deck on one thread, so this is close to its CPU time, but it also counts the time a run waited for a core under CI's load. The model bench runs its mode transient beside its four chain transients, so its wall time is about that of the mode transient and the AC sweeps.
 
 | Bench | Configuration | Work | tt | Slowest corner |
 |---|---|---|---|---|
-| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then one IF period of transient after 50 ns | 51 s | 57 s (ss_hot, hg) |
-| s11_hg, s11_lp, nf_hg | siemix | trim search, then an AC sweep or .noise at the tuned code | 6 to 8 s | 10 s (ff_cold, s11_lp) |
-| phase_hg, phase_lp | siemix | trim search, then AC at 1575.42 MHz, at 4 corners and 30 samples at tt | 5 to 6 s a run | 8 s; 34 runs and 3.3 (hg) and 3.5 (lp) CPU minutes |
-| wake_hg, wake_lp | siemix | trim search, a steady transient of 50 ns and one IF period, then 0.85 us after en from power-down | 209 s (hg), 219 s (lp) | 253 s (ss_cold, lp) |
-| model | siemix | 32 AC sweeps, four chain transients of one IF period one after another, beside a 2.05 us transient from power-down with two mode edges | 520 s, of it 312 s for the mode transient | 520 s (every corner alike) |
-| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 15 s | 27 s a run; 64 runs (22 CPU minutes) in the mixer's configuration |
-| faults | siemix | two short benches, two layout builds and the model bench at tt | | 306 s in all (wall) |
-| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 159 s | 163 s (ff_hot_wcs) |
+| conv_hg, conv_lp | siemix | trim search of 16 AC sweeps, then one IF period of transient after 50 ns | 57 s | 63 s (ss_cold, hg) |
+| s11_hg, s11_lp, nf_hg | siemix | trim search, then an AC sweep or .noise at the tuned code | 7 to 8 s | 13 s (ss_cold, s11_lp) |
+| phase_hg, phase_lp | siemix | trim search, then AC at 1575.42 MHz, at 4 corners and 30 samples at tt | 8 to 9 s a run | 10 s (ss_cold, lp) |
+| wake_hg, wake_lp | siemix | trim search, a steady transient of 50 ns and one IF period, then 0.85 us after en from power-down | 236 s (hg), 237 s (lp) | 249 s (ss_hot, lp) |
+| model | siemix | 32 AC sweeps, four chain transients of one IF period one after another, beside a 2.05 us transient from power-down with two mode edges | 553 s, of it 341 s for the mode transient | 583 s (ss_hot) |
+| mixer_op | siemix, siemix_mixer | an operating point and 35 ns of LO drive in each mode | 25 s | tt is the slowest in the main configuration; 60 sample runs in the mixer's |
+| bank | siemix, siemix_bank, siemix_core | 16 AC sweeps in one mode | 11 s (siemix), 60 s (siemix_bank beside the others), 7 to 11 s a mode (siemix_core) | 13 s (ss_cold, siemix) |
+| faults | siemix | two short benches, two layout builds and the model bench at tt | | 425 s in all (wall) |
+| mixer_lo | siemix_mixer | one IF period of LO drive in each mode | 198 s | tt is the slowest; 189 s at ff_hot_wcs |
 | pd_leak | siemix_mixer | two 0.1 us transients with en low, one for each level of the mode pin | | 48 s (ff_hot_high, its only corner) |
-| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps, at codes 0 and 15 in both modes | 104 s | 108 s (ff_cold) |
-| bank | siemix, siemix_bank | 16 AC sweeps | 7 s in the main configuration, 53 s beside the others | 67 s (ss_hot) |
+| ring | siemix_balun | AC to 200 GHz, 21.6 ns ring-down at 2 ps steps, at codes 0 and 15 in both modes | 118 s | 122 s (ss_hot) |
+| bias | siemix_bias | two operating points of two held copies of the block, one in each mode | 1.1 s | 1.9 s (ff_cold) |
+| pwrdn | siemix_pwrdn | 0.12 us of transient with en falling at 20 ns, and the header at 0.88 mA | 1.9 s | 2.8 s (ff_cold) |
 
-Outside that load the model bench took 453 s at tt, of it 282 s for the mode transient (`signoff sim` alone on the working tree that became commit 89b7b31, whose circuit is that of b186fa2). The machine speed moves these times by a factor of two or more: the same conv bench took 339 to 384 s in the run of commit 0eb2476, whose `.ci/run` took 46 minutes. On a machine half as fast CI would exceed its 30 minutes. An earlier run that started the block configurations beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` keeps the main configuration alone.
+Against the three drawn blocks with schematic bias and power-down (run of b186fa2), the extracted top cell slowed the long transients by 5 to 15% (wake 209 to 236 s, the model's mode transient 312 to 341 s at tt), so no transient was shortened. The machine speed moves these times by a factor of two or more: the same conv bench took 339 to 384 s in the run of commit 0eb2476, whose `.ci/run` took 46 minutes. On a machine half as fast CI would exceed its 30 minutes. An earlier run that started the block configurations beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` keeps the main configuration alone.
 
 ## Tune records
 
-`make tune` ran on the working tree of commit 9630d46 with the bank's present section weights, just before they were committed, and wrote 16 records (`doc/tune_*.md`). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end. The range is 240.20 MHz (ss_cold, low power) to 243.01 MHz against the architecture's 240 MHz, the largest step is 19.73 to 19.99 MHz (ff_hot_wcs, low power) against its 20 MHz, and the tuned centre lies within 8.6 MHz of 1575.42 MHz. Both figures are met with little to spare, and `doc/failure_bank_step.md` shows why a 4-bit binary bank over these corners cannot give much more. The main configuration holds the largest step on the whole extracted core at the four locked corners in high gain. The bank configuration holds the range. It simulates the balun and mixer from their schematics, which raise the band, so there the steps read 20.07 to 20.16 MHz (clean-clone run of d351245).
+`make tune` ran on commit 406a611, whose circuit and layout are those of the final commit, and wrote 16 records (`doc/tune_*.md`) from the extracted top cell. The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design note "Largest bank step over 20 MHz" holds the attempts, and the shortfall is an open item.
 
-No bench reads these records. conv compares its own trim search with them and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a record whose code no longer matches the circuit fails CI. In the clean-clone run of commit b186fa2 every difference was zero. The records' other figures (range, steps, centres) predate the mixer bias of the Mixer bias section and were not run again.
+No bench reads these records. conv compares its own trim search with them and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a record whose code no longer matches the circuit fails CI. In the clean-clone runs of commits abf54c9 and f2e899b every difference was zero.
 
 ## Crossings
 
 `make crossings` runs s11, nf, phase, mixer_op and both conv benches at ss_cold and the four crossings of `bench/crossings.toml`: ff at 1.08 V and 85 C with wcs passives (ff_hot_wcs), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). It then runs `make window` (see Pins). The records are `doc/crossings_schematic.md`, `doc/crossings_extracted.md` and `doc/lo_window.md`. `bench/crossings.toml` also holds ff_hot_high (ff, 1.32 V, 85 C) for `make sim BENCH=pd_leak`, which is no crossing of the specification's ranges, so `make crossings` leaves it out.
 
-On the extracted core every row held at the crossings (`doc/crossings_extracted.md`, commit 2fb6610, whose circuit and layout are those of the sign-off run): high-gain gain 27.6 to 29.7 dB, low-power gain 21.5 to 23.3 dB, S11 at most -14.0 dB, phase 181.8 to 184.7 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 33 mV and switch Vds at least 0.27 V (both at ff_hot_wcs, low power for the switch), and tuned codes from 2 to 10. The schematic record (commit 86e10bc) and its LO common-mode sweep on the schematic predate the mode-dependent bleed, and both crossings records predate the mixer bias of the Mixer bias section. They were not run again.
+On the three drawn blocks of commit 2fb6610, before the top cell, every row held at the crossings (`doc/crossings_extracted.md`): high-gain gain 27.6 to 29.7 dB, low-power gain 21.5 to 23.3 dB, S11 at most -14.0 dB, phase 181.8 to 184.7 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 33 mV and switch Vds at least 0.27 V (both at ff_hot_wcs, low power for the switch), and tuned codes from 2 to 10. The schematic record (commit 86e10bc) and its LO common-mode sweep on the schematic predate the mode-dependent bleed, and both crossings records predate the mixer bias of the Mixer bias section and the top cell. They were not run again.
 
 ## Noise of the whole chain
 
@@ -238,12 +245,12 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It is empty since the clean-clone run of commit a3256a2, which took 16.5 minutes against the 30 minutes that stood there as the only open item. The run of commit b186fa2 took 25.4 minutes and left it empty (see Benches).
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune records). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
 
-These records predate the mixer bias of the Mixer bias section and were not run again: the tune records (whose codes CI still holds), both crossings records and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
-The clean-clone `.ci/run` of commit b186fa2 gave SIGNOFF PASS for all four configurations, with every row met and every fault caught, and the testbench and tcltests closed with 396 passed, 0 failed. Only SIGNOFF PASS is signed off.
+The clean-clone `.ci/run` of commit f2e899b gave SIGNOFF PASS for the main, balun, bank, mixer, bias and power-down configurations, with every row met and every fault caught, and SIGNOFF OPEN for the top cell's configuration, whose bank range at ss_cold stands in `signoff/pending`. The testbench and tcltests closed with 404 passed, 0 failed. Only SIGNOFF PASS is signed off.
 
 Siemix has no clocked or synthesised logic: mode, code and enable are decoded by static CMOS gates inside the blocks, so no OpenROAD flow and no logic fault apply.
