@@ -241,7 +241,7 @@ On the three drawn blocks of commit 2fb6610, before the top cell, every row held
 
 ## Noise of the whole chain
 
-The noise figure of the whole chain is a Friis estimate from .noise, because ngspice has no periodic noise analysis (`bench/cascade_noise.tcl`, run by `make datasheet`). The balun's noise factor and available gain come from .noise and AC to the tank ends. The mixer's share is its IF output noise at 4.092 MHz from .noise with the LO frozen in each switching state, averaged as powers, plus the balun's output noise at the RF and the image, referred through the mixer's conversion gain from a transient under LO drive. White noise commutated by a square wave is taken to keep its density, switch noise during the LO transitions is left out, and flicker noise at 4.092 MHz is kept. At tt, in high gain at code 9 on the extracted core of commit 450a54d, the estimate is 9.1 dB single sideband (7.7 dB behind an ideal image rejection), with the balun at 3.1 dB and 4.4 dB of available gain. The mixer dominates, which the architecture's noise budget, made for the balun alone, did not show. The specification's noise row holds the balun.
+The noise figure of the whole chain is a Friis estimate from .noise, because ngspice has no periodic noise analysis (`bench/cascade_noise.tcl`, run by `make datasheet`). The balun's noise factor and available gain come from .noise and AC to the tank ends. The mixer's share is its IF output noise at 4.092 MHz from .noise with the LO frozen in each switching state, averaged as powers, plus the balun's output noise at the RF and the image, referred through the mixer's conversion gain from a transient under LO drive. White noise commutated by a square wave is taken to keep its density, switch noise during the LO transitions is left out, and flicker noise at 4.092 MHz is kept. At tt, in high gain at code 9 (the bench's own default, three codes from the tuned code 6) on the extracted top cell of commit 36b0fc4, the estimate is 9.5 dB single sideband (8.3 dB behind an ideal image rejection), with the balun at 3.1 dB and 4.4 dB of available gain (`signoff sim bench/crossings.toml cascade_noise --corner tt`). On the flat extraction the bench takes the mixer out by dropping every element on a net of the mixer's own. On the three drawn blocks of commit 450a54d it read 9.1 dB. The mixer dominates, which the architecture's noise budget, made for the balun alone, did not show. The specification's noise row holds the balun.
 
 ## Open items
 
