@@ -45,9 +45,11 @@ when it is built.
      - major
      - A fault in a drawn block patches both the schematic and the block's
        layout script and rebuilds with ``make layout pex``.
-     - The ``missing_tie`` fault patches ``layout/siemix_balun.tcl`` and rebuilds with
-       ``make layout``. The mixer-load fault waits for the model and is
-       listed in ``signoff/pending``.
+     - The ``missing_tie`` fault patches ``layout/siemix_balun.tcl`` and
+       rebuilds with ``make layout``; the ``short_loads`` fault patches
+       ``spice/siemix_mixer.sp`` and ``layout/siemix_mixer.tcl`` and rebuilds
+       with ``make layout pex``. Both were caught in the clean-clone run of
+       commit f2e899b (6 LU.b areas; 6.3 dB of model low-power gain).
    * - R3
      - rsil is 35% high at ss_hot, so mixer loads sized at ss_cold leave the
        IF common mode at 0.57 to 0.68 V with the switches in triode. At
@@ -76,11 +78,14 @@ when it is built.
        transients at every corner, and a fault on it reran all of that:
        170 to 290 CPU minutes, past the CI limit on 2 cores.
      - major
-     - The model takes its wake-up delay from a bias-only transient, its
-       balun parameters from AC and its mixer gain from 0.7 us chain
-       transients. Faults are aimed at short benches.
-     - The CPU time of every bench at tt and ss_cold, taken from the sign-off
-       logs, is recorded in the README. The model bench is not built yet.
+     - The model takes its balun parameters from AC and its mixer gain from
+       chain transients of one IF period; its wake-up and mode-change delays
+       come from one 2.05 us transient of its own (R22). Faults are aimed at
+       short benches, with the model bench at tt alone.
+     - The ngspice time of every bench at tt and at its slowest corner,
+       taken from the sign-off logs of the clean-clone run of commit
+       f2e899b, is in the README's bench table (the model bench 553 to
+       583 s a corner).
    * - R6
      - The plan accepted 30 to 80 ohm with 30 ohm of reactance, but
        30 + j30 ohm is -7.5 dB and 80 + j30 ohm is -9.95 dB.
@@ -96,9 +101,12 @@ when it is built.
      - minor
      - At least 240 MHz of range, a largest step of at most 20 MHz, a tuned
        centre within 10 MHz and a flatness of 0.4 dB.
-     - ``make tune`` records all 16 centre frequencies per mode and corner,
-       with a test of the largest step. Not built yet. The ``conv`` benches
-       print the 16 centres of every run in their logs.
+     - ``make tune`` records all 16 centre frequencies per mode at every
+       corner and crossing with the range, the largest step and the centre
+       error against these targets. The own row ``bank_step`` holds the
+       largest step on the whole extracted core, and ``bank_range`` holds the
+       range in the bank's and the top cell's configurations; the range on
+       the routed core is 0.7 MHz short at ss_cold (open item, R21).
    * - R8
      - The noise budget added contributions in dB (3.1 dB). Combined as noise
        factors the same parts give 2.6 dB, and the tank term was missing.
@@ -120,7 +128,7 @@ when it is built.
        the source-referred one at the four corners.
      - ``conv_hg`` and ``conv_lp`` (``gain_db`` and ``gain_pin_db``). The
        wake benches take gain ratios against their own final gain, so the
-       definition does not move them. The model bench will use the same
+       definition does not move them. The model bench uses the same
        definition.
    * - R10
      - At ff, 1.08 V, 85 C with wcs passives the first cut's mixer kept
@@ -131,7 +139,8 @@ when it is built.
      - major
      - The PMOS bleed carries three quarters of each RF pair current, so the
        loads drop 0.2 V at ss_hot, and the tail is twice as wide for a lower
-       Vdsat. Neither follows rsil. The LO common mode stays 0.95 V.
+       Vdsat. Neither follows rsil. The LO common mode stayed 0.95 V, and
+       later moved to 0.93 V (R19).
      - ``mixer_lo`` in the mixer's configuration: smallest Vds minus Vdsat of
        the RF pair and tail over one IF period of LO drive and the mixer's
        conversion gain, at tt, ss_hot, ff_cold and this crossing. The LO
@@ -144,7 +153,7 @@ when it is built.
      - A 1.2 pF cmim across each load puts the IF pole near 106 MHz at tt,
        70 to 175 MHz over the corners.
      - ``conv_hg`` at tt moved from 30.2 to 29.7 dB with this and the R10 change
-       together (schematic). The IF waveform plot waits for the datasheet.
+       together (schematic). No plot of the IF waveform was made.
    * - R12
      - The schematic tuned from code 5 (wcs cmim) to code 14 (bcs cmim).
        Extraction adds tank capacitance and moves every code down, so the wcs
@@ -187,7 +196,8 @@ when it is built.
      - major
      - The load fault is a dropped zero in the load length, in the schematic
        and in ``layout/siemix_mixer.tcl``, caught by the model's low-power gain row.
-     - Waits for the model; listed in ``signoff/pending``.
+     - The ``short_loads`` fault on ``model_gain_lp``, which read 6.3 dB at
+       tt against 12 dB in the clean-clone run of commit f2e899b.
    * - R16
      - The wake benches took 370 to 411 s a corner, and the model bench and
        its fault add whole-chain runs at every corner. A crossing added to
@@ -301,7 +311,8 @@ when it is built.
        the mixer's configuration took 17 to 22 s each and the whole
        ``.ci/run`` 16.5 minutes on 8 cores. With the model bench's mode
        transient and the trim searches of the short benches, the run of
-       commit b186fa2 took 25.4 minutes; the README's bench table.
+       commit b186fa2 took 25.4 minutes, and on the extracted top cell the
+       run of commit f2e899b 27.0 minutes; the README's bench table.
    * - R25
      - Conversion gain stays 8 to 10 dB above its rows through both window
        edges, so gain rows at the stated LO common mode plus and minus 50 mV
@@ -323,8 +334,8 @@ when it is built.
        (``sim::tuned_code``, a few seconds of AC), and ``conv`` prints the
        difference between its code and the committed record's.
      - Own rows ``tune_record_hg`` and ``tune_record_lp`` (difference zero)
-       at the four locked corners, zero everywhere in the clean-clone run of
-       commit b186fa2; tcltests ``recorded_code-*``.
+       at the four locked corners, zero everywhere in the clean-clone runs of
+       commits b186fa2 and f2e899b; tcltests ``recorded_code-*``.
    * - R27
      - In the planned L5 mode the input's series resonance of LG, LS, CB,
        CEX and Cgs, tuned to 1575.42 MHz, leaves about -67 ohm of reactance

@@ -67,7 +67,7 @@ The project's own rows, from the same runs:
 | vb1, vcas, vrf and vtail 0.1 us after en falls | at most 20 mV from vss | 1.9 mV (vb1) | 2.8 mV (vb1, ss_hot) | pwrdn |
 | Header drop at 0.88 mA with en high | at most 20 mV | 12.7 mV | 17.6 mV (ss_hot) | pwrdn |
 
-The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows, the ff_hot_wcs crossing, and ff_hot_high for the power-down current alone, and the balun, bank, bias and power-down rows run at tt, ss_hot and ff_cold, and the top cell's bank range at the four locked corners. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read about 359 degrees on phase_hg, the missing balun tie left 3 N+ areas beyond LU.b, and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
+The main configuration's mixer rows run at the four locked corners, the mixer's configuration adds ss_cold for the window rows, the ff_hot_wcs crossing, and ff_hot_high for the power-down current alone, and the balun, bank, bias and power-down rows run at tt, ss_hot and ff_cold, and the top cell's bank range at the four locked corners. The smallest real part of the input impedance falls toward zero at the top of the sweep because the pad-side capacitance shunts the input; it stays positive. The three faults were caught: the swapped tank pins read 358.6 to 359.1 degrees on phase_hg, the missing balun tie left 6 N+ areas beyond LU.b (three in the balun cell and the same three again in the top cell that holds it), and the mixer loads with a dropped zero gave a model low-power gain of 6.3 dB at tt against 12 dB.
 
 The model bench printed these figures of its own on the extracted core:
 
