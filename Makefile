@@ -43,6 +43,7 @@ post: check-args pex
 	signoff sim $(ALL_CORNERS) $(NAME) --corner $(subst $(space),$(comma),$(CORNER_LIST)) $(if $(CODE),--at code=$(CODE))
 
 # Left out, CORNER stands for every locked corner and crossing, and MODE for both modes.
+# A run of part of them rewrites its own rows of doc/tune.md and keeps the others.
 tune: pex
 	@corners="$(strip $(if $(filter file,$(origin CORNER)),$(LOCKED) $(CROSSINGS),$(CORNER_LIST)))"; \
 	if [ -z "$$corners" ]; then echo "unknown corner '$(CORNER)', use tt, ss, ff or one of: $(LOCKED) $(CROSSINGS)"; exit 2; fi; \

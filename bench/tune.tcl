@@ -28,6 +28,7 @@ if {[catch {
     set qs [sim::trim_qs $trim]
     set room [tune::room $centres $code $sim::f_rf]
     lassign [measure::tuning $centres] range step
+    set gain [tune::peak_gain_db [dict get $trim responses] $code]
 } message]} {
     puts stderr "trim search failed: $message"
     exit 1
@@ -43,6 +44,7 @@ puts [format "room_high_mhz = %.3f" [expr {[dict get $room high] / 1e6}]]
 puts [format "range_mhz = %.3f" [expr {$range / 1e6}]]
 puts [format "step_mhz = %.3f" [expr {$step / 1e6}]]
 puts [format "centre_error_mhz = %.3f" [expr {($fc - $sim::f_rf) / 1e6}]]
+puts [format "gain_db = %.3f" $gain]
 for {set c 0} {$c < 16} {incr c} {
     puts [format "fc_c%d_mhz = %.3f" $c [expr {[lindex $centres $c] / 1e6}]]
 }

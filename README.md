@@ -150,7 +150,7 @@ Two commands set up and run everything on a machine with the tools below:
 | `make drc`, `make lvs` | the kit's DRC and LVS of each drawn cell and the top cell through its `signoff/siemix_*.toml` |
 | `make pex` | Magic's extraction through `signoff extract`, reduced by `tcl/reduce.tcl` into `build/pex` |
 | `make post` | one bench on the extracted core |
-| `make tune CORNER=ss MODE=lp` | the trim search on the extracted core, written to `doc/tune_<corner>_<mode>.md`; without CORNER every corner and crossing, without MODE both modes |
+| `make tune CORNER=ss MODE=lp` | the trim search on the extracted core, written to its rows of `doc/tune.md`; without CORNER every corner and crossing, without MODE both modes |
 | `make model` | the model bench at tt on the extracted core, then the model testbench |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `make test`, the records and three short runs of its own; installs gnuplot-nox when gnuplot is missing |
 | `make pictures` | the cell pictures in `doc/` from the GDS, with KLayout |
@@ -227,11 +227,13 @@ The table gives the ngspice time of each bench at a corner, the sum of the run t
 
 Against the three drawn blocks with schematic bias and power-down (run of b186fa2), the extracted top cell slowed the long transients by 5 to 15% (wake 209 to 236 s, the model's mode transient 312 to 341 s at tt), so no transient was shortened. The machine speed moves these times by a factor of two or more: the same conv bench took 339 to 384 s in the run of commit 0eb2476, whose `.ci/run` took 46 minutes. On a machine half as fast CI would exceed its 30 minutes. An earlier run that started the block configurations beside the main configuration put up to 17 ngspice runs on the 8 cores, and each then ran two to four times slower, so `make test` keeps the main configuration alone.
 
-## Tune records
+## Tune record
 
-`make tune` ran on commit 406a611, whose circuit and layout are those of the final commit, and wrote 16 records (`doc/tune_*.md`) from the extracted top cell. The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design note "Largest bank step over 20 MHz" holds the attempts, and the shortfall is an open item.
+`make tune` writes the bank tuning record `doc/tune.md`. Its trim table has a row for each corner and crossing in each mode, with the tuned code and its centre, the room to each end, the range, the largest step, the balun's peak gain at the tuned code, the verdicts against the architecture's targets and the commit that the row ran on. Tables of the centre frequency and the loaded Q of every code follow it. A run of part of the corners or modes rewrites its own rows and keeps the others, and it fails if the record is missing or cannot be read. `tune::rows` in `tcl/tune.tcl` reads the trim table, and `tune::recorded_code` the code of one row.
 
-No bench reads these records. conv compares its own trim search with them and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a record whose code no longer matches the circuit fails CI. In the clean-clone runs of commits abf54c9 and f2e899b every difference was zero.
+The trim searches of commit 406a611, whose circuit and layout are those of the final commit, gave these figures on the extracted top cell. The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design notes on failures, section "Largest bank step over 20 MHz", hold the attempts, and the shortfall is an open item.
+
+No bench takes its code from the record. conv compares its own trim search with it and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a row whose code no longer matches the circuit fails CI. In the clean-clone runs of commits abf54c9 and f2e899b every difference was zero.
 
 ## Crossings
 
@@ -245,7 +247,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune records). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
 
 These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
 
