@@ -182,7 +182,7 @@ Magic extracts every MOS finger and every folded rsil piece as a device of its o
 
 The own rule script `layout/rules.py` measures LU.b and the wide-metal spacing rules of the specification on the five blocks and the top cell (bench `layout_rules`), with its tests on generated layouts in `tests/rules.test`.
 
-The mixer's bleed depends on the mode (review finding R17): in high gain the PMOS sources carry three quarters of each RF pair current, and in low power a second reference diode, switched in by hg, cuts that to half. The mixer therefore has an hg port beside the ports of the architecture's block table. `doc/failure_mixer_lp_gain.md` holds the attempts and their figures.
+The mixer's bleed depends on the mode (review finding R17): in high gain the PMOS sources carry three quarters of each RF pair current, and in low power a second reference diode, switched in by hg, cuts that to half. The mixer therefore has an hg port beside the ports of the architecture's block table. The design notes on failures, section "Low-power mixer gain after extraction", hold the attempts and their figures.
 
 ## Mixer bias
 
@@ -201,7 +201,7 @@ The mixer's configuration holds these figures with 30 fixed-seed mismatch sample
 
 The IF common mode spread by 17.7 mV (sigma, high gain) over the samples at ss_hot, against 31 mV before the change. At the window edges the RF pair and tail kept 84.1 mV (hg) and 79.9 mV (lp) under drive at 0.88 V (worst of ss_cold and ss_hot), and at 0.98 V at ff_hot_wcs the switches kept 0.264 V (hg) and 0.271 V (lp) with the IF common mode at 0.864 V. The mixer's conversion gain under LO drive at ff_cold fell from 3.86 to 3.33 dB in low power against its own 3 dB row, because the larger low-power bleed and the wider PMOS drains load the quad source, and from 7.16 to 6.75 dB in high gain.
 
-`doc/failure_mixer_mismatch.md` has the samples before the change and the attempts.
+The design notes on failures, section "Mixer headroom under mismatch", hold the samples before the change and the attempts.
 
 ## Benches
 
@@ -249,7 +249,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 `signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
 
-These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). Design notes on the failures met so far are in `doc/`, and the review table is `doc/design_review.rst`.
+These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
