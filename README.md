@@ -231,7 +231,7 @@ Against the three drawn blocks with schematic bias and power-down (run of b186fa
 
 `make tune` writes the bank tuning record `doc/tune.md`. Its trim table has a row for each corner and crossing in each mode, with the tuned code and its centre, the room to each end, the range, the largest step, the balun's peak gain at the tuned code, the verdicts against the architecture's targets and the commit that the row ran on. Tables of the centre frequency and the loaded Q of every code follow it. A run of part of the corners or modes rewrites its own rows and keeps the others, and it fails if the record is missing or cannot be read. `tune::rows` in `tcl/tune.tcl` reads the trim table, and `tune::recorded_code` the code of one row.
 
-The trim searches of commit 406a611, whose circuit and layout are those of the final commit, gave these figures on the extracted top cell. The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design notes on failures, section "Largest bank step over 20 MHz", hold the attempts, and the shortfall is an open item.
+The record holds the trim searches of commit f409f1e, whose circuit and layout are those of the final commit, on the extracted top cell (the 16 records of commit 406a611 gave the same codes and figures). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design notes on failures, section "Largest bank step over 20 MHz", hold the attempts, and the shortfall is an open item.
 
 No bench takes its code from the record. conv compares its own trim search with it and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a row whose code no longer matches the circuit fails CI. In the clean-clone runs of commits abf54c9 and f2e899b every difference was zero.
 
