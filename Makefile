@@ -106,8 +106,9 @@ model: pex
 	$(MODEL_TESTBENCH)
 
 # DATASHEET
-# From the last sign-off run (make test), the tune and crossings records and the cell
-# pictures, with three short runs of its own for the curves and the noise estimate.
+# From the last sign-off runs (make test), the tune, crossings and LO window records and the
+# top cell's picture, with three short runs of its own for the curves and the noise estimate.
+# It writes nothing while a run or record is of other circuit, bench or layout files.
 datasheet: pex
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
 	signoff sim $(ALL_CORNERS) cascade_noise --corner tt -j 1 --out build/datasheet/cascade_noise

@@ -1,19 +1,28 @@
-# Writes doc/datasheet.md and its plots from the last sign-off run and the records in doc/.
+# Writes doc/datasheet.md and its plots from the last sign-off runs and the records in doc/.
 package require Tcl 8.6
+package require json
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corners {tt ss_hot ss_cold ff_cold}
+    variable crossings {ff_hot_wcs ss_hot_bcs ff_cold_wcs ss_cold_bcs}
     variable modes {hg lp}
     variable mode_names {hg "high gain" lp "low power"}
     variable configs {siemix siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn siemix_core}
     variable blocks {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn}
     variable drawn {siemix_balun siemix_bank siemix_mixer siemix_bias siemix_pwrdn siemix_core}
+    variable top siemix_core
     variable cascade_figures {code nf_balun_db gain_balun_db mixer_conversion_db nf_mixer_db
         nf_cascade_db nf_cascade_image_rejected_db}
+    variable tune_keys {corner mode process vdd temp res cap code centre_mhz room_low_codes
+        room_high_codes range_mhz step_mhz gain_db range_met step_met centre_met room_met commit}
+
+    # Circuit, bench and layout files: a record is stale when one of them differs from its commit.
+    variable circuit_paths {spice bench layout model tcl/sim.tcl tcl/measure.tcl tcl/post.tcl tcl/reduce.tcl}
 }
 source [file join $datasheet::root tcl measure.tcl]
 source [file join $datasheet::root tcl sim.tcl]
+source [file join $datasheet::root tcl tune.tcl]
 
 # FILES
 
@@ -34,119 +43,19 @@ proc datasheet::number {value what} {
     return $value
 }
 
-# JSON
-
-# Objects become dicts, arrays lists, and true, false and null stay as words.
-proc datasheet::json {text} {
-    set index 0
-    set value [JsonValue $text index]
-    JsonSkip $text index
-    if {$index != [string length $text]} {
-        error "JSON: unexpected text at character $index"
+# tcllib's reader skips characters that form no JSON token, so the text is validated first.
+proc datasheet::read_json {path what} {
+    set text [slurp $path $what]
+    if {[string index [string trim $text] 0] ne "\{"} {
+        error "$what $path holds no JSON object"
+    }
+    if {![json::validate $text]} {
+        error "$what $path is not valid JSON"
+    }
+    if {[catch {json::json2dict $text} value]} {
+        error "$what $path is not valid JSON: $value"
     }
     return $value
-}
-
-proc datasheet::JsonSkip {text name} {
-    upvar 1 $name index
-    set length [string length $text]
-    while {$index < $length && [string is space [string index $text $index]]} {
-        incr index
-    }
-}
-
-proc datasheet::JsonValue {text name} {
-    upvar 1 $name index
-    JsonSkip $text index
-    set char [string index $text $index]
-    if {$char eq "\{" || $char eq "\["} {
-        set object [expr {$char eq "\{"}]
-        set close [expr {$object ? "\}" : "\]"}]
-        set result {}
-        incr index
-        JsonSkip $text index
-        if {[string index $text $index] eq $close} {
-            incr index
-            return $result
-        }
-        while {1} {
-            if {$object} {
-                JsonSkip $text index
-                if {[string index $text $index] ne "\""} {
-                    error "JSON: expected a key at character $index"
-                }
-                set key [JsonString $text index]
-                JsonSkip $text index
-                if {[string index $text $index] ne ":"} {
-                    error "JSON: expected a colon at character $index"
-                }
-                incr index
-                dict set result $key [JsonValue $text index]
-            } else {
-                lappend result [JsonValue $text index]
-            }
-            JsonSkip $text index
-            set next [string index $text $index]
-            incr index
-            if {$next eq $close} {
-                return $result
-            }
-            if {$next ne ","} {
-                error "JSON: expected a comma or $close at character [expr {$index - 1}]"
-            }
-        }
-    }
-    if {$char eq "\""} {
-        return [JsonString $text index]
-    }
-    set rest [string range $text $index [expr {$index + 63}]]
-    if {[regexp {^(true|false|null)} $rest -> word]} {
-        incr index [string length $word]
-        return $word
-    }
-    if {[regexp {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?} $rest number]} {
-        incr index [string length $number]
-        return $number
-    }
-    error "JSON: unexpected character at $index"
-}
-
-proc datasheet::JsonString {text name} {
-    upvar 1 $name index
-    incr index
-    set result ""
-    set length [string length $text]
-    while {$index < $length} {
-        set char [string index $text $index]
-        incr index
-        if {$char eq "\""} {
-            return $result
-        }
-        if {$char ne "\\"} {
-            append result $char
-            continue
-        }
-        set escape [string index $text $index]
-        incr index
-        switch -- $escape {
-            \" - \\ - / { append result $escape }
-            b { append result \b }
-            f { append result \f }
-            n { append result \n }
-            r { append result \r }
-            t { append result \t }
-            u {
-                set hex [string range $text $index [expr {$index + 3}]]
-                if {![regexp {^[0-9a-fA-F]{4}$} $hex]} {
-                    error "JSON: bad \\u escape at character $index"
-                }
-                append result [format %c [scan $hex %x]]
-                incr index 4
-            }
-            default { error "JSON: bad escape at character $index" }
-        }
-    }
-    error "JSON: unterminated string"
 }
 
 # SIGN-OFF RUN
@@ -343,7 +252,7 @@ proc datasheet::run_commit {inputs ended} {
 
 proc datasheet::load_run {signoff config} {
     set dir [file join $signoff $config]
-    set report [json [slurp [file join $dir report.json] "sign-off report"]]
+    set report [read_json [file join $dir report.json] "sign-off report"]
     foreach key {verdict checks} {
         if {![dict exists $report $key]} {
             error "$dir/report.json has no $key"
@@ -377,22 +286,58 @@ proc datasheet::value_at {run row where} {
     error "[dict get $run config] has no $row figure at $where in spec/values.csv"
 }
 
+# signoff names a run folder after its corner and settings: "ss_hot vlo=0.88" runs in ss_hot_vlo_0.88.
 proc datasheet::bench_dir {run bench where} {
-    return [file join [dict get $run dir] spec $bench [string map {" " _} $where]]
+    return [file join [dict get $run dir] spec $bench [string map {" " _ = _} $where]]
 }
 
-# Every row of a run with its limit, worst value, typical value and netlist, in the order
+# Values of a row by corner, the corner being the first word of where, each with the rest
+# of where (a sample or a setting such as vlo=0.88).
+proc datasheet::by_corner {values} {
+    set result [dict create]
+    foreach entry $values {
+        set where [dict get $entry where]
+        dict lappend result [lindex $where 0] [list [dict get $entry value] [lrange $where 1 end]]
+    }
+    return $result
+}
+
+# The value with the least margin to the row's bounds.
+proc datasheet::worst_of {low high values} {
+    set worst {}
+    set least {}
+    foreach value $values {
+        set margins {}
+        if {$low ne ""} {
+            lappend margins [expr {$value - $low}]
+        }
+        if {$high ne ""} {
+            lappend margins [expr {$high - $value}]
+        }
+        if {[llength $margins] == 0} {
+            error "no bound to judge $value against"
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Every row of a run with its limit, worst value, values by corner and netlist, in the order
 # of its configuration. Rows added to the configuration since the run come back apart, and
 # so do the failed checks of its pending list.
 proc datasheet::results {run} {
     set config [dict get $run config]
     set spec [dict get $run report checks spec]
     set found [dict create]
-    set stale {}
+    set pending_checks {}
     foreach item [dict get $spec items] {
         if {[string match pending/* [dict get $item name]]} {
             if {[dict get $item status] ne "pass"} {
-                lappend stale "[dict get $item name]: [dict get $item text]"
+                lappend pending_checks "[dict get $item name]: [dict get $item text]"
             }
             continue
         }
@@ -424,6 +369,9 @@ proc datasheet::results {run} {
             about [expr {[dict exists $row about] ? [dict get $row about] : $name}] \
             stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}] \
             verdict [dict get $result verdict] pending [dict get $result pending]]
+        foreach key {min max} {
+            dict set entry $key [expr {[dict exists $row $key] ? [number [dict get $row $key] "the $key of row $name"] : ""}]
+        }
         set text [dict get $result text]
         if {[dict get $result pending] ne ""} {
             dict append entry verdict ", pending"
@@ -448,142 +396,189 @@ proc datasheet::results {run} {
         if {!$match} {
             error "$config row $name: the report's worst figure ($text) is not in spec/values.csv"
         }
-        set typical {}
-        foreach value $values {
-            if {[dict get $value where] eq "tt"} {
-                set typical [dict get $value value]
-            }
-        }
         set listing [cell_listing [file join [bench_dir $run $bench [dict get [lindex $values 0] where]] cells.spice]]
-        lappend rows [dict merge $entry $parsed [dict create figure 1 typical $typical \
+        lappend rows [dict merge $entry $parsed [dict create figure 1 corners [by_corner $values] \
             count [llength $values] listing $listing netlist [netlist_label $bench $listing]]]
     }
     if {[dict size $found] > 0} {
         error "rows of the $config run are no longer in signoff/$config.toml: [join [dict keys $found] {, }]"
     }
-    return [list $rows $added $stale]
+    return [list $rows $added $pending_checks]
+}
+
+# Least and greatest of a row's samples at each corner.
+proc datasheet::spread {run row} {
+    set samples [dict create]
+    foreach entry [values_of $run $row] {
+        if {[regexp {^(\S+) sample \d+$} [dict get $entry where] -> corner]} {
+            dict lappend samples $corner [dict get $entry value]
+        }
+    }
+    if {[dict size $samples] == 0} {
+        error "[dict get $run config] row $row has no mismatch samples"
+    }
+    set result [dict create]
+    dict for {corner values} $samples {
+        dict set result $corner [dict create count [llength $values] \
+            least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]]
+    }
+    return $result
+}
+
+# A figure that a bench prints beside a row's own, from the log of every sample run of the row.
+proc datasheet::sample_figures {run row bench figure} {
+    set values {}
+    foreach entry [values_of $run $row] {
+        set where [dict get $entry where]
+        if {![regexp {^\S+ sample \d+$} $where]} {
+            continue
+        }
+        set dir [bench_dir $run $bench $where]
+        set figures [log_figures [slurp [file join $dir command.log] "$bench log"]]
+        if {![dict exists $figures $figure]} {
+            error "$dir/command.log has no $figure"
+        }
+        lappend values [dict get $figures $figure]
+    }
+    if {[llength $values] == 0} {
+        error "[dict get $run config] row $row has no mismatch samples"
+    }
+    return $values
 }
 
 # RECORDS IN DOC
 
-proc datasheet::tune_record {path} {
-    set text [slurp $path "tune record"]
-    if {![regexp -line {^# Bank tuning record, (\S+), (high gain|low power)\s*$} $text -> corner mode_text]} {
-        error "$path has no title line naming its corner and mode"
+# The commit that a record names in its opening text ("on commit 2fb6610, from ..."), or
+# nothing, which the staleness check refuses.
+proc datasheet::record_commit {text} {
+    if {[regexp -line {\mon commit ([^,.\n]+)} $text -> commit]} {
+        return [string trim $commit]
     }
-    if {![regexp -line {at commit (\w+( with local changes)?)} $text -> commit]} {
-        error "$path names no commit"
-    }
-    set section [string first "## Trim at" $text]
-    if {$section < 0} {
-        error "$path has no trim section"
-    }
-    set figures [dict create]
-    foreach line [split [string range $text $section end] \n] {
-        if {[regexp {^\|\s*([^|]*?)\s*\|\s*([^|]*?)\s*\|\s*([^|]*?)\s*\|\s*([^|]*?)\s*\|\s*$} $line -> label value target verdict]} {
-            dict set figures $label [list $value $verdict]
-        }
-    }
-    set record [dict create corner $corner mode [expr {$mode_text eq "high gain" ? "hg" : "lp"}] \
-        commit $commit path $path misses {}]
-    set patterns {
-        code {Code picked} {^(\d+) \(centre ([0-9.]+) MHz\)$} {code centre}
-        {room to code 0} {Room to code 0} {^(-?\d+) codes?, ([-+0-9.]+) MHz$} {low_codes low_mhz}
-        {room to code 15} {Room to code 15} {^(-?\d+) codes?, ([-+0-9.]+) MHz$} {high_codes high_mhz}
-        range {Range, code 0 to 15} {^([0-9.]+) MHz$} {range}
-        {largest step} {Largest step} {^([0-9.]+) MHz$} {step}
-        {centre error} {Tuned centre error} {^([-+0-9.]+) MHz$} {error}
-    }
-    foreach {short label pattern names} $patterns {
-        if {![dict exists $figures $label]} {
-            error "$path has no \"$label\" row"
-        }
-        lassign [dict get $figures $label] value verdict
-        set matches [lrange [regexp -inline $pattern $value] 1 end]
-        if {[llength $matches] != [llength $names]} {
-            error "$path: cannot read \"$label\" from \"$value\""
-        }
-        foreach name $names match $matches {
-            dict set record $name [number $match "$path $label"]
-        }
-        if {$verdict eq "missed"} {
-            dict lappend record misses $short
-        } elseif {$verdict ni {met ""}} {
-            error "$path: verdict \"$verdict\" of \"$label\" is neither met nor missed"
-        }
-    }
-    return $record
+    return ""
 }
 
-# Every locked corner and mode must have its record; records of the crossings are added.
-proc datasheet::tune_records {dir} {
+# A number that may carry its unit ("1.08 V").
+proc datasheet::bare {value unit what} {
+    regsub " *$unit\$" [string trim $value] "" value
+    return [number $value $what]
+}
+
+# Rows of doc/tune.md through tune::rows, checked for every corner and crossing in both modes.
+proc datasheet::tune_record {path} {
     variable corners
+    variable crossings
     variable modes
-    set records {}
+    variable tune_keys
+    if {[info commands ::tune::rows] eq ""} {
+        error "tcl/tune.tcl has no tune::rows to read $path"
+    }
+    if {![file isfile $path]} {
+        error "missing tune record: $path (run make tune)"
+    }
+    set found [dict create]
+    foreach row [tune::rows $path] {
+        foreach key $tune_keys {
+            if {![dict exists $row $key]} {
+                error "$path: a row has no $key"
+            }
+        }
+        set corner [dict get $row corner]
+        set mode [string map {"high gain" hg "low power" lp} [dict get $row mode]]
+        set where "$path, $corner $mode"
+        if {$corner ni [concat $corners $crossings] || $mode ni $modes} {
+            error "$where: no corner or crossing of the datasheet"
+        }
+        if {[dict exists $found $corner $mode]} {
+            error "$where: a second row"
+        }
+        dict set row mode $mode
+        dict set row vdd [bare [dict get $row vdd] V "$where supply"]
+        dict set row temp [bare [dict get $row temp] C "$where temperature"]
+        foreach key {code room_low_codes room_high_codes} {
+            if {![string is integer -strict [dict get $row $key]]} {
+                error "$where: $key is not a whole number: \"[dict get $row $key]\""
+            }
+        }
+        foreach key {centre_mhz range_mhz step_mhz gain_db} {
+            number [dict get $row $key] "$where $key"
+        }
+        foreach key {range_met step_met centre_met room_met} {
+            if {[dict get $row $key] ni {0 1}} {
+                error "$where: $key is neither 1 nor 0: \"[dict get $row $key]\""
+            }
+        }
+        dict set found $corner $mode $row
+    }
+    set rows {}
     set missing {}
-    foreach corner $corners {
+    foreach corner [concat $corners $crossings] {
         foreach mode $modes {
-            set path [file join $dir tune_${corner}_$mode.md]
-            if {[file exists $path]} {
-                lappend records [tune_record $path]
+            if {[dict exists $found $corner $mode]} {
+                lappend rows [dict get $found $corner $mode]
             } else {
-                lappend missing [file tail $path]
+                lappend missing "$corner $mode"
             }
         }
     }
     if {[llength $missing] > 0} {
-        error "missing tune records in $dir: [join $missing {, }] (run make tune)"
+        error "$path has no row for [join $missing {, }] (run make tune)"
     }
-    foreach path [lsort [glob -nocomplain -directory $dir tune_*.md]] {
-        if {![regexp {^tune_(.+)_(hg|lp)\.md$} [file tail $path] -> corner mode]} {
-            error "tune record $path is not named tune_CORNER_MODE.md"
-        }
-        if {$corner ni $corners} {
-            lappend records [tune_record $path]
-        }
-    }
-    return $records
+    return $rows
 }
 
-proc datasheet::record_commit {text path} {
-    if {![regexp {on commit (\w+( with uncommitted changes)?)} $text -> commit]} {
-        error "$path names no commit"
-    }
-    return $commit
-}
-
-# Window column of the LO common-mode table in a crossings record.
+# The LO common-mode window of every corner and crossing and the window common to them.
 proc datasheet::lo_window {path} {
-    set text [slurp $path "crossings record"]
-    set section [string first "## LO common-mode window" $text]
-    if {$section < 0} {
-        error "$path has no LO common-mode window section"
+    variable corners
+    variable crossings
+    set text [slurp $path "LO window record"]
+    set header [string first "| Corner | Lower edge (V) |" $text]
+    if {$header < 0} {
+        error "$path has no table of window edges"
     }
-    set windows {}
-    set columns {}
-    foreach line [split [string range $text $section end] \n] {
-        if {[string index $line 0] ne "|" || [string match {|---*} $line]} {
-            continue
+    set edges [dict create]
+    foreach line [lrange [split [string range $text $header end] \n] 2 end] {
+        if {[string index $line 0] ne "|"} {
+            break
         }
         set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
-        if {[lindex $cells 0] eq "Corner"} {
-            set columns $cells
-            continue
+        lassign $cells corner low low_by high high_by width
+        if {[string match "not measured*" $low]} {
+            error "$path: the window was not measured at $corner ($low)"
         }
-        if {[lindex $columns end] ne "Window"} {
-            error "$path: the LO common-mode table has no Window column"
+        if {[llength $cells] != 6} {
+            error "$path: the row of $corner holds [llength $cells] cells, expected 6"
         }
-        set window [lindex $cells end]
-        if {![regexp {^[0-9.]+ to [0-9.]+ V$} $window] && $window ni {none broken}} {
-            error "$path: cannot read the window \"$window\" of [lindex $cells 0]"
+        if {![regexp {^(below )?[0-9]+\.[0-9]+$} $low]} {
+            error "$path: cannot read the lower edge \"$low\" of $corner"
         }
-        lappend windows [lindex $cells 0] $window
+        if {![regexp {^(above )?[0-9]+\.[0-9]+$} $high]} {
+            error "$path: cannot read the upper edge \"$high\" of $corner"
+        }
+        if {![regexp {^(more than )?[0-9]+$} $width]} {
+            error "$path: cannot read the width \"$width\" of $corner"
+        }
+        if {[dict exists $edges $corner]} {
+            error "$path: a second row for $corner"
+        }
+        dict set edges $corner [dict create low $low low_by $low_by high $high high_by $high_by width $width]
     }
-    if {[llength $windows] == 0} {
-        error "$path: the LO common-mode table holds no corner"
+    set missing {}
+    foreach corner [concat $corners $crossings] {
+        if {![dict exists $edges $corner]} {
+            lappend missing $corner
+        }
     }
-    return [dict create commit [record_commit $text $path] windows $windows \
-        levels [lrange $columns 1 end-1]]
+    if {[llength $missing] > 0} {
+        error "$path has no window at [join $missing {, }]"
+    }
+    if {![regexp {window common to every corner and crossing runs from ([0-9.]+) to ([0-9.]+) V, ([0-9]+) mV wide, centred on ([0-9.]+) V} \
+            $text -> low high width centre]} {
+        error "$path gives no window common to every corner and crossing"
+    }
+    set sweep ""
+    regexp {at LO common modes of ([0-9.]+ to [0-9.]+ V in [0-9]+ mV steps)} $text -> sweep
+    return [dict create commit [record_commit $text] edges $edges sweep $sweep \
+        common [dict create low $low high $high width $width centre $centre]]
 }
 
 proc datasheet::crossing_rows {path} {
@@ -606,7 +601,7 @@ proc datasheet::crossing_rows {path} {
     if {[llength $met] + [llength $missed] == 0} {
         error "$path lists no row"
     }
-    return [dict create commit [record_commit $text $path] met $met missed $missed]
+    return [dict create commit [record_commit $text] met $met missed $missed]
 }
 
 # "name = number" lines of a bench log. A garbled number or a second copy fails.
@@ -641,6 +636,54 @@ proc datasheet::cascade_run {dir} {
     }
     dict set figures netlist [netlist_label cascade_noise [cell_listing [file join $dir cells.spice]]]
     return $figures
+}
+
+# STALENESS
+
+# Tracked circuit, bench and layout files that differ between a commit and the working
+# tree under root, with untracked files in the same folders.
+proc datasheet::changed_files {root commit} {
+    variable circuit_paths
+    set changed [exec git -C $root diff --no-renames --name-only $commit -- {*}$circuit_paths]
+    append changed \n [exec git -C $root ls-files --others --exclude-standard -- {*}$circuit_paths]
+    return [lsort -unique [lsearch -all -inline -not [split $changed \n] ""]]
+}
+
+# Why a record cannot stand beside the checkout under root, or nothing when it can. A record
+# is a dict of its label and the commit text it gives; reason says why a commit is missing.
+proc datasheet::stale_reason {root record} {
+    set commit [string trim [dict get $record commit]]
+    if {$commit eq ""} {
+        set reason [expr {[dict exists $record reason] ? ": [dict get $record reason]" : ""}]
+        return "names no commit$reason"
+    }
+    if {![regexp {^(?:commit )?([0-9a-f]{4,40})( with (?:local|uncommitted) changes)?$} $commit -> hash local]} {
+        return "names no commit that git can check (\"$commit\")"
+    }
+    if {$local ne ""} {
+        return "ran on commit $hash$local, which cannot be compared with the checkout"
+    }
+    if {[catch {exec git -C $root rev-parse --verify --quiet "$hash^{commit}"}]} {
+        return "names commit $hash, which git does not know"
+    }
+    set files [changed_files $root $hash]
+    if {[llength $files] > 0} {
+        return "ran on commit $hash, and these circuit, bench and layout files differ in the checkout: [join $files {, }]"
+    }
+    return ""
+}
+
+proc datasheet::refuse_stale {root records} {
+    set problems {}
+    foreach record $records {
+        set reason [stale_reason $root $record]
+        if {$reason ne ""} {
+            lappend problems "[dict get $record label] $reason"
+        }
+    }
+    if {[llength $problems] > 0} {
+        error "stale records, nothing written:\n[join $problems \n]"
+    }
 }
 
 # CURVES
@@ -731,15 +774,21 @@ proc datasheet::link {out_dir path} {
     return [file normalize $path]
 }
 
-proc datasheet::main {arguments} {
-    variable root
-    variable corners
-    variable modes
-    variable mode_names
-    variable configs
-    variable blocks
-    variable drawn
 
+# A path under the project as the project names it, anything else in full.
+proc datasheet::shown {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root]+1 end]
+    }
+    return $path
+}
+
+# LOADING
+
+proc datasheet::parse_options {arguments} {
+    variable root
     set options [dict create -signoff [file join $root build signoff] -records [file join $root doc] \
         -runs [file join $root build datasheet] -out [file join $root doc]]
     if {[llength $arguments] % 2} {
@@ -751,10 +800,78 @@ proc datasheet::main {arguments} {
         }
         dict set options $name [file normalize $value]
     }
-    set signoff_dir [dict get $options -signoff]
-    set records_dir [dict get $options -records]
-    set runs_dir [dict get $options -runs]
-    set out_dir [dict get $options -out]
+    return [dict create signoff_dir [dict get $options -signoff] records_dir [dict get $options -records] \
+        runs_dir [dict get $options -runs] out_dir [dict get $options -out] \
+        plot_dir [file join [dict get $options -runs] plot]]
+}
+
+proc datasheet::load_signoff {sheet} {
+    variable configs
+    set runs [dict create]
+    set results [dict create]
+    set added [dict create]
+    set pending_checks [dict create]
+    foreach config $configs {
+        dict set runs $config [load_run [dict get $sheet signoff_dir] $config]
+        lassign [results [dict get $runs $config]] rows new checks
+        dict set results $config $rows
+        if {[llength $new]} {
+            dict set added $config $new
+        }
+        if {[llength $checks]} {
+            dict set pending_checks $config $checks
+        }
+    }
+    return [dict merge $sheet [dict create runs $runs results $results added $added \
+        pending_checks $pending_checks main [dict get $runs siemix] mixer_run [dict get $runs siemix_mixer]]]
+}
+
+proc datasheet::load_records {sheet} {
+    set dir [dict get $sheet records_dir]
+    dict set sheet tune_rows [tune_record [file join $dir tune.md]]
+    dict set sheet window [lo_window [file join $dir lo_window.md]]
+    foreach view {schematic extracted} {
+        dict set sheet crossing_records $view [crossing_rows [file join $dir crossings_$view.md]]
+    }
+    return $sheet
+}
+
+# Every sign-off run and record with the commit that it ran on, for the staleness check.
+proc datasheet::record_commits {sheet} {
+    variable configs
+    set records {}
+    foreach config $configs {
+        set run [dict get $sheet runs $config]
+        set record [dict create label "sign-off run [shown [dict get $run dir]]" commit ""]
+        if {[dict get $run how] eq "inputs"} {
+            dict set record commit [dict get $run commit]
+        } else {
+            dict set record reason "its input hashes match no commit"
+        }
+        lappend records $record
+    }
+
+    set path [shown [file join [dict get $sheet records_dir] tune.md]]
+    set groups [dict create]
+    foreach row [dict get $sheet tune_rows] {
+        dict lappend groups [dict get $row commit] "[dict get $row corner] [dict get $row mode]"
+    }
+    dict for {commit rows} $groups {
+        set label [expr {[dict size $groups] == 1 ? "tune record $path" : "tune record $path, rows [join $rows {, }],"}]
+        lappend records [dict create label $label commit $commit]
+    }
+
+    lappend records [dict create label "LO window record [shown [file join [dict get $sheet records_dir] lo_window.md]]" \
+        commit [dict get $sheet window commit]]
+    foreach view {schematic extracted} {
+        lappend records [dict create label "crossings record [shown [file join [dict get $sheet records_dir] crossings_$view.md]]" \
+            commit [dict get $sheet crossing_records $view commit]]
+    }
+    return $records
+}
+
+proc datasheet::require_tools {} {
+    variable root
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot missing: apt-get install gnuplot-nox"
     }
@@ -765,35 +882,14 @@ proc datasheet::main {arguments} {
     if {![file exists $model_script]} {
         error "missing $model_script, which reads and writes the model's parameter files"
     }
-    source $model_script
-    set plot_dir [file join $runs_dir plot]
+    uplevel #0 [list source $model_script]
+}
 
-    # SIGN-OFF RUNS
-    set runs [dict create]
-    set results [dict create]
-    set added [dict create]
-    set stale [dict create]
-    foreach config $configs {
-        dict set runs $config [load_run $signoff_dir $config]
-        lassign [results [dict get $runs $config]] rows new pending_checks
-        dict set results $config $rows
-        if {[llength $new]} {
-            dict set added $config $new
-        }
-        if {[llength $pending_checks]} {
-            dict set stale $config $pending_checks
-        }
-    }
-    set main [dict get $runs siemix]
-    set mixer_run [dict get $runs siemix_mixer]
-
-    # RECORDS AND DATASHEET RUNS
-    set tune [tune_records $records_dir]
-    set window [lo_window [file join $records_dir crossings_schematic.md]]
-    set crossings [dict create]
-    foreach view {schematic extracted} {
-        dict set crossings $view [crossing_rows [file join $records_dir crossings_$view.md]]
-    }
+# The generator's own runs, made by make datasheet at the checkout, and the LO common mode
+# of the benches.
+proc datasheet::load_own_runs {sheet} {
+    variable root
+    set runs_dir [dict get $sheet runs_dir]
     set cascade [dict create]
     foreach dir [lsort [glob -nocomplain -type d -directory [file join $runs_dir cascade_noise spec cascade_noise] *]] {
         dict set cascade [file tail $dir] [cascade_run $dir]
@@ -805,8 +901,15 @@ proc datasheet::main {arguments} {
     if {![regexp -line {^\.param vlo=(\S+)} $fixture -> vlo]} {
         error "bench/fixture.sp states no LO common mode"
     }
+    return [dict merge $sheet [dict create cascade $cascade vlo $vlo]]
+}
 
-    # PLOT: CONVERSION GAIN
+# PLOT: CONVERSION GAIN
+
+proc datasheet::plot_gain {sheet} {
+    variable modes
+    variable mode_names
+    dict with sheet {}
     file mkdir $plot_dir $out_dir
     set gain_dir [file join $runs_dir gain_curve spec gain_curve tt]
     set gain_label [netlist_label gain_curve [cell_listing [file join $gain_dir cells.spice]]]
@@ -836,7 +939,7 @@ proc datasheet::main {arguments} {
             error "model/siemix.sv gives $icarus dB in $mode at code [dict get $tuned $mode], the formula $formula dB"
         }
     }
-    set plots {}
+    set gain_pngs {}
     foreach mode $modes level {1 0} {
         set codes [lsort -integer -unique [list 0 [dict get $tuned $mode] 15]]
         set q [dict get $params q $mode]
@@ -857,10 +960,17 @@ proc datasheet::main {arguments} {
         gnuplot gain.gp $png [dict create data $plot_dir mode $mode codes $codes \
             tuned [dict get $tuned $mode] bench conv_$mode \
             title "Conversion gain at tt, [dict get $mode_names $mode], $gain_label core and model"]
-        lappend plots $png
+        lappend gain_pngs $png
     }
+    return [dict merge $sheet [dict create gain_label $gain_label tuned $tuned params_path $params_path \
+        params $params model_source $model_source driven $driven gain_pngs $gain_pngs]]
+}
 
-    # PLOT: S11 AND BALANCE
+# PLOT: S11 AND BALANCE
+
+proc datasheet::plot_balun {sheet} {
+    variable corners
+    dict with sheet {}
     set curve_root [file join $runs_dir balun_curve spec balun_curve]
     set curve_labels {}
     foreach corner $corners {
@@ -892,8 +1002,13 @@ proc datasheet::main {arguments} {
     set balance_png [file join $out_dir datasheet_balance.png]
     gnuplot balance.gp $balance_png [dict create data $plot_dir corners $corners \
         title "Balun balance in high gain at code 9, four corners, $curve_label core"]
+    return [dict merge $sheet [dict create curve_label $curve_label s11_png $s11_png balance_png $balance_png]]
+}
 
-    # PLOT: WAKE-UP
+# PLOT: WAKE-UP
+
+proc datasheet::plot_wake {sheet} {
+    dict with sheet {}
     set wake_dir [bench_dir $main wake_hg tt]
     set wake_label [netlist_label wake_hg [cell_listing [file join $wake_dir cells.spice]]]
     set data [measure::read_wrdata [file join $wake_dir wake.dat]]
@@ -918,20 +1033,29 @@ proc datasheet::main {arguments} {
     set wake_png [file join $out_dir datasheet_wake.png]
     gnuplot wake.gp $wake_png [dict create data $plot_dir t_wake [value_at $main wake_hg tt] \
         title "Differential IF after en rises, wake_hg at tt, $wake_label core"]
+    return [dict merge $sheet [dict create wake_label $wake_label wake_png $wake_png]]
+}
 
-    # DATASHEET
-    lassign [list [dict get $main commit] [dict get $main how]] commit how
-    set source [expr {$how eq "inputs"
-        ? "the newest commit before the run ended whose files match the input hashes of its report"
-        : "from git at generation time, because the input hashes of its report match no commit"}]
-    set lines [list "# Siemix datasheet" "" \
-        "Generated by `tcl/datasheet.tcl` from the sign-off run of commit $commit ($source)." ""]
+# DATASHEET SECTIONS
 
-    lappend lines "## Description" "" \
-        "Siemix is the in-phase receive path of a GNSS L1 front end in IHP SG13G2. A 50 ohm source at 1575.42 MHz drives an inductively degenerated cascode stage whose load is a centre-tapped tank with its tap at vdd, so the two tank ends swing in antiphase. A 4-bit cmim bank across the tank ends tunes the band, and a double-balanced Gilbert mixer with rsil loads converts to an IF of 4.092 MHz with an LO of 1571.328 MHz. The image at 1567.236 MHz is not rejected in this path. Cascode mirrors from a 4 uA reference set a high-gain and a low-power mode, and a power-down block gates the mirrors and clamps every bias node." "" \
-        "The coils are lumped models with a Q of 8 and a tap coupling of 0.8. The five blocks are drawn and placed and routed in the top cell siemix_core, and every figure marked extracted comes from its extracted netlist." ""
+proc datasheet::section_title {sheet} {
+    variable root
+    set head [exec git -C $root rev-parse --short=7 HEAD]
+    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+        append head " (with local changes outside the circuit, bench and layout files)"
+    }
+    return [list "# Siemix datasheet" "" \
+        "Generated by `tcl/datasheet.tcl` at commit $head. Every sign-off run and record below names the commit it ran on, and the generator writes nothing while a circuit, bench or layout file of the checkout differs from that of any of those commits. The `gain_curve` and `balun_curve` curves and the cascade noise estimate come from the generator's own runs at the checkout (`make datasheet`)." ""]
+}
 
-    lappend lines "## Pins" ""
+proc datasheet::section_description {sheet} {
+    return [list "## Description" "" \
+        "Siemix is the in-phase receive path of a GNSS L1 front end in IHP SG13G2. A 50 ohm source at 1575.42 MHz drives an inductively degenerated cascode stage whose load is a centre-tapped tank with its tap at vdd, so the two tank ends swing in antiphase. A 4-bit cmim bank across the tank ends tunes the band, and a double-balanced Gilbert mixer with rsil loads converts to an IF of 4.092 MHz with an LO of 1571.328 MHz. The image at 1567.236 MHz is not rejected in this path. Cascode mirrors from a 4 uA reference set a high-gain and a low-power mode, and a power-down block gates the mirrors, clamps every bias node and opens the mixer's supply header." "" \
+        "The coils are lumped models with a Q of 8 and a tap coupling of 0.8, outside the drawn core. The five blocks are drawn and placed and routed in the top cell siemix_core, and every figure marked extracted on the main configuration comes from the flat extraction of that cell." ""]
+}
+
+proc datasheet::section_pins {sheet} {
+    set lines [list "## Pins" ""]
     lappend lines {*}[table {Pin Direction Function} {
         {"vdd, vss" supply "1.08 to 1.32 V"}
         {rfin input "RF from 50 ohm, DC blocked inside"}
@@ -941,30 +1065,57 @@ proc datasheet::main {arguments} {
         {en input "1 runs, 0 powers down"}
         {mode input "1 high gain, 0 low power"}
         {"code3 to code0" input "bank code, code0 is the LSB, a 1 adds capacitance"}
+        {"lgin, gate" coil "the ends of LG, lgin after the DC block, gate at the input device"}
+        {src coil "the input device's source, LS runs from here to vss"}
+        {"outp, outn" coil "the tank ends, with the tank's centre tap on vdd"}
     }] ""
-    lappend lines "The LO common mode of the benches is $vlo V." ""
+    lappend lines "The LO common mode of the benches is [dict get $sheet vlo] V (see LO common-mode window)." ""
+    return $lines
+}
 
-    # MODES
+proc datasheet::section_modes {sheet} {
+    set main [dict get $sheet main]
     set idd_lp [dict get [log_figures [slurp [file join [bench_dir $main conv_lp tt] command.log] "conv_lp log"]] idd_ma]
-    lappend lines "## Modes" ""
+    set lines [list "## Modes" ""]
     lappend lines {*}[table {en mode State "Supply current at tt"} [list \
         [list 1 1 "high gain" "[format_value [value_at $main idd_hg tt]] mA"] \
         [list 1 0 "low power" "[format_value $idd_lp] mA"] \
         [list 0 1 "power-down" "[format_value [value_at $main idd_pd_hg tt]] uA"] \
         [list 0 0 "power-down" "[format_value [value_at $main idd_pd_lp tt]] uA"]]] ""
     lappend lines "The running currents are the conv benches' averages over the DFT window at the tuned code, and the power-down currents are averaged over 96 LO periods with the LO running. The 4 uA reference is not drawn from vdd." ""
+    return $lines
+}
 
-    # RESULTS
-    lappend lines "## Results" ""
+# The figure of a row at one corner, the worst where the corner ran several times.
+proc datasheet::corner_text {row corner} {
+    if {![dict exists $row corners $corner]} {
+        return ""
+    }
+    set runs [dict get $row corners $corner]
+    if {[llength $runs] == 1} {
+        lassign [lindex $runs 0] value setting
+        return [expr {$setting eq "" ? [format_value $value] : "[format_value $value] ($setting)"}]
+    }
+    set values [lmap run $runs {lindex $run 0}]
+    return "[format_value [worst_of [dict get $row min] [dict get $row max] $values]] (worst of [llength $values])"
+}
+
+proc datasheet::section_results {sheet} {
+    variable configs
+    variable corners
+    variable blocks
+    variable top
+    set runs [dict get $sheet runs]
+    set lines [list "## Results" ""]
+
     set run_rows {}
     foreach config $configs {
         set run [dict get $runs $config]
-        lappend run_rows [list $config [dict get $run report verdict] [dict get $run commit] \
-            [expr {[dict get $run how] eq "inputs" ? "input hashes" : "git at generation"}]]
+        lappend run_rows [list "`signoff/$config.toml`" [dict get $run report verdict] [dict get $run commit]]
     }
-    lappend lines "Each configuration in `signoff/` was run with `signoff run`. The commit of a run is the newest commit made before the run ended whose files match the input hashes in its report, or the checked-out commit where none does." ""
-    lappend lines {*}[table {Run Verdict Commit "Commit from"} $run_rows] ""
-    dict for {config checks} $stale {
+    lappend lines "Each configuration was run with `signoff run`. The commit of a run is the newest commit made before the run ended whose files match the input hashes of its report." ""
+    lappend lines {*}[table {Configuration Verdict Commit} $run_rows] ""
+    dict for {config checks} [dict get $sheet pending_checks] {
         lappend lines "The run of `signoff/$config.toml` also failed these checks of its pending list:" ""
         foreach check $checks {
             lappend lines "- $check"
@@ -976,67 +1127,213 @@ proc datasheet::main {arguments} {
     set pending {}
     set combos [dict create]
     foreach config $configs {
-        foreach row [dict get $results $config] {
+        foreach row [dict get $sheet results $config] {
             set name [dict get $row name]
             if {[dict get $row stretch]} {
                 append name " (stretch)"
             }
             if {![dict get $row figure]} {
-                lappend result_rows [list $name [dict get $row about] [dict get $row limit] "not run" \
-                    "no figure" none none [dict get $row verdict] $config]
-                lappend pending "$name: [dict get $row pending]"
+                lappend result_rows [list $name [dict get $row about] [dict get $row limit] \
+                    {*}[lrepeat [llength $corners] "not run"] "" "no figure" none none [dict get $row verdict] $config]
+                lappend pending "$name ($config): [dict get $row pending]"
                 continue
             }
-            set unit [expr {[dict get $row unit] eq "" ? "" : " [dict get $row unit]"}]
-            if {[dict get $row typical] ne ""} {
-                set typical "[format_value [dict get $row typical]]$unit"
-            } elseif {[dict get $row count] > 1} {
-                set typical "[dict get $row count] samples"
-            } else {
-                set typical "not run"
+            if {[dict get $row pending] ne ""} {
+                lappend pending "$name ($config): [dict get $row pending]"
             }
-            lappend result_rows [list $name [dict get $row about] [dict get $row limit]$unit $typical \
-                "[format_value [dict get $row worst]]$unit" [dict get $row where] [dict get $row netlist] \
-                [dict get $row verdict] $config]
+            set unit [expr {[dict get $row unit] eq "" ? "" : " [dict get $row unit]"}]
+            set cells {}
+            foreach corner $corners {
+                lappend cells [corner_text $row $corner]
+            }
+            set others {}
+            foreach corner [dict keys [dict get $row corners]] {
+                if {$corner ni $corners} {
+                    lappend others "$corner [corner_text $row $corner]"
+                }
+            }
+            lappend result_rows [list $name [dict get $row about] [dict get $row limit]$unit {*}$cells \
+                [join $others {, }] [format_value [dict get $row worst]] [dict get $row where] \
+                [dict get $row netlist] [dict get $row verdict] $config]
             if {[dict get $row netlist] in {extracted schematic}} {
                 lassign [dict get $row listing] extracted
                 set rest {}
-                foreach block $blocks {
-                    if {$block ni $extracted} {
-                        lappend rest $block
+                if {$top ni $extracted} {
+                    foreach block $blocks {
+                        if {$block ni $extracted} {
+                            lappend rest $block
+                        }
                     }
                 }
                 dict lappend combos [list $extracted $rest] "[dict get $row bench] ($config)"
             }
         }
     }
-    lappend lines {*}[table {Row Figure Limit tt Worst at Netlist Verdict Run} $result_rows] ""
-    lappend lines "signoff's own table prints every simulated row of the main run as \"met on the schematic\", even where the drawn blocks were extracted. The Netlist column is taken from the cell listing that signoff writes beside each bench run instead:" ""
+    lappend lines "Figures are in the unit of their limit. Where a corner ran several times (mismatch samples or both levels of a pin), its column gives the worst of those runs, and a run at a setting of its own names it." ""
+    lappend lines {*}[table [list Row Figure Limit {*}$corners "Other corners" Worst at Netlist Verdict Configuration] $result_rows] ""
+    lappend lines "The Netlist column is taken from the cell listing that signoff writes beside each bench run:" ""
     dict for {combo benches} $combos {
         lassign $combo extracted rest
-        set text [expr {[llength $extracted] ? "[join $extracted {, }] extracted" : "no block extracted"}]
+        if {$top in $extracted} {
+            set text "the flat extraction of the top cell $top"
+        } elseif {[llength $extracted]} {
+            set text "[join $extracted {, }] extracted"
+        } else {
+            set text "no block extracted"
+        }
         if {[llength $rest]} {
             append text ", [join $rest {, }] from their schematics"
         }
         lappend lines "- [join [lsort -unique $benches] {, }]: $text."
     }
     lappend lines ""
-    dict for {config names} $added {
-        lappend lines "The configuration `signoff/$config.toml` now also holds [join $names {, }], which this run predates." ""
+    dict for {config names} [dict get $sheet added] {
+        lappend lines "The configuration `signoff/$config.toml` now also holds [join $names {, }], which its run predates." ""
     }
     if {[llength $pending]} {
-        lappend lines "Rows without a figure are open items of `signoff/pending`:" ""
+        lappend lines "These rows are open items of `signoff/pending`:" ""
         foreach item $pending {
             lappend lines "- $item"
         }
         lappend lines ""
     }
 
-    # DRAWN CORE
-    set core_rows {}
+    set out_dir [dict get $sheet out_dir]
+    lappend lines "S11 and the balun balance over 1545 to 1605 MHz in high gain at code 9, at the four locked corners (`balun_curve` on the [dict get $sheet curve_label] core)." "" \
+        "!\[datasheet_s11\]([link $out_dir [dict get $sheet s11_png]])" "" \
+        "!\[datasheet_balance\]([link $out_dir [dict get $sheet balance_png]])" ""
+    return $lines
+}
+
+proc datasheet::section_window {sheet} {
+    variable corners
+    variable crossings
+    set window [dict get $sheet window]
+    set names {
+        margin_min_hg_mv "mixer devices at balance, hg" margin_min_lp_mv "mixer devices at balance, lp"
+        drive_margin_hg_mv "RF pair and tail under drive, hg" drive_margin_lp_mv "RF pair and tail under drive, lp"
+        switch_vds_hg_v "switch Vds, hg" switch_vds_lp_v "switch Vds, lp"
+    }
+    set lines [list "## LO common-mode window" ""]
+    set sweep [expr {[dict get $window sweep] eq "" ? "" : " at LO common modes of [dict get $window sweep]"}]
+    lappend lines "Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive, and the switches keep 0.25 V at balance, in both modes. The edges come from `mixer_op` on the extracted core$sweep, interpolated between levels (`make window`, \[lo_window.md\]([link [dict get $sheet out_dir] [file join [dict get $sheet records_dir] lo_window.md]]), commit [dict get $window commit])." ""
+    set rows {}
+    foreach corner [concat $corners $crossings] {
+        set edge [dict get $window edges $corner]
+        set low_by [dict get $edge low_by]
+        set high_by [dict get $edge high_by]
+        lappend rows [list $corner [dict get $edge low] \
+            [expr {[dict exists $names $low_by] ? [dict get $names $low_by] : $low_by}] [dict get $edge high] \
+            [expr {[dict exists $names $high_by] ? [dict get $names $high_by] : $high_by}] [dict get $edge width]]
+    }
+    lappend lines {*}[table {Corner "Lower edge (V)" "Set by" "Upper edge (V)" "Set by" "Width (mV)"} $rows] ""
+    set common [dict get $window common]
+    lappend lines "The window common to every corner and crossing runs from [dict get $common low] to [dict get $common high] V ([dict get $common width] mV) and is centred on [dict get $common centre] V. The windows of single corners are wider but offset from each other, because the slow corners set the lower edge and the fast, hot, low-supply crossing the upper one. The rows window_low_* and window_high_* of the mixer's configuration hold the edges 50 mV either side of the benches' [dict get $sheet vlo] V." ""
+    return $lines
+}
+
+proc datasheet::section_mismatch {sheet} {
+    set main [dict get $sheet main]
+    set mixer_run [dict get $sheet mixer_run]
+    set lines [list "## Mismatch" ""]
+    lappend lines "Each figure is the least and the greatest of fixed-seed mismatch samples at one corner, on the netlists of the Results table." ""
+
+    set rows {}
+    foreach mode {hg lp} name {"high gain" "low power"} {
+        set row [row_named [dict get $sheet results siemix] phase_${mode}_mismatch]
+        set spread [dict get [spread $main phase_${mode}_mismatch] tt]
+        set unit [dict get $row unit]
+        lappend rows [list "Balun phase difference, $name" "[dict get $row limit] $unit" [dict get $spread count] \
+            "[format_value [dict get $spread least]] to [format_value [dict get $spread greatest]] $unit" [dict get $row verdict]]
+    }
+    foreach mode {hg lp} name {"high gain" "low power"} {
+        set row [row_named [dict get $sheet results siemix] imbalance_$mode]
+        set values [sample_figures $main phase_${mode}_mismatch phase_$mode imbalance_db]
+        lappend rows [list "Balun amplitude imbalance, $name" "[dict get $row limit] [dict get $row unit] (stretch, nominal runs only)" \
+            [llength $values] "[format_value [tcl::mathfunc::min {*}$values]] to [format_value [tcl::mathfunc::max {*}$values]] dB" "no row"]
+    }
+    lappend lines "The balun at tt, from the phase benches' mismatch runs:" ""
+    lappend lines {*}[table {Figure Limit Samples Spread Verdict} $rows] ""
+
+    set names {mismatch_saturation_hg mismatch_saturation_lp mismatch_drive_hg mismatch_drive_lp
+        mismatch_switch_vds_hg mismatch_switch_vds_lp mismatch_if_cm_hg mismatch_if_cm_lp}
+    set spread_corners [dict keys [spread $mixer_run [lindex $names 0]]]
+    set rows {}
+    foreach name $names {
+        set row [row_named [dict get $sheet results siemix_mixer] $name]
+        set spread [spread $mixer_run $name]
+        set cells {}
+        foreach corner $spread_corners {
+            if {![dict exists $spread $corner]} {
+                error "siemix_mixer row $name has no samples at $corner"
+            }
+            lappend cells "[format_value [dict get $spread $corner least]] to [format_value [dict get $spread $corner greatest]]"
+        }
+        lappend rows [list [dict get $row about] "[dict get $row limit] [dict get $row unit]" {*}$cells [dict get $row verdict]]
+    }
+    set header {Figure Limit}
+    foreach corner $spread_corners {
+        lappend header "$corner, [dict get [spread $mixer_run [lindex $names 0]] $corner count] samples"
+    }
+    lappend lines "The mixer's headroom, from `mixer_op` in the mixer's configuration:" ""
+    lappend lines {*}[table [list {*}$header Verdict] $rows] ""
+    return $lines
+}
+
+proc datasheet::section_power_down {sheet} {
+    variable corners
+    set main [dict get $sheet main]
+    set mixer_run [dict get $sheet mixer_run]
+    set main_row [row_named [dict get $sheet results siemix] idd_pd_hg]
+    set leak_row [row_named [dict get $sheet results siemix_mixer] pd_leak_hg]
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [format_value [value_at $main idd_pd_hg $corner]] \
+            [format_value [value_at $main idd_pd_lp $corner]] "wake_hg, wake_lp" [dict get $main_row netlist]]
+    }
+    foreach corner [dict keys [dict get $leak_row corners]] {
+        lappend rows [list $corner [format_value [value_at $mixer_run pd_leak_hg $corner]] \
+            [format_value [value_at $mixer_run pd_leak_lp $corner]] pd_leak "[dict get $leak_row netlist] mixer"]
+    }
+    set lines [list "## Power-down current" ""]
+    lappend lines "Supply current with en low and the LO running. At the locked corners it is averaged over 96 LO periods before en rises in the wake benches (rows idd_pd_hg and idd_pd_lp). At ff_hot_high (ff, 1.32 V, 85 C), the worst leakage case, `pd_leak` takes the same average from two 0.1 us transients in the mixer's configuration (rows pd_leak_hg and pd_leak_lp). Every row is held to [dict get $main_row limit] [dict get $main_row unit]." ""
+    lappend lines {*}[table {Corner "mode pin high (uA)" "mode pin low (uA)" Bench Netlist} $rows] ""
+    return $lines
+}
+
+proc datasheet::section_timing {sheet} {
+    variable corners
+    set main [dict get $sheet main]
+    set names {wake_hg wake_lp wake_chain_hg mode_change_lp mode_change_hg}
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach name $names {
+            lappend row [format_value [value_at $main $name $corner]]
+        }
+        lappend rows $row
+    }
+    set limit [row_named [dict get $sheet results siemix] wake_hg]
+    set window [expr {1e6 * $sim::t_if}]
+    set lines [list "## Wake-up and mode change" ""]
+    lappend lines "Wake-up runs from en crossing half supply to the end of the first one-IF-period window after which the gain stays within 1 dB of its settled value, and a mode change runs likewise from the edge of the mode pin with en high. The wake benches start from power-down at their own tuned code, and the model bench runs one transient that wakes in high gain, drops to low power 0.8 us after en and steps back 0.6 us later. The windows slide in quarter IF periods, so every time reads at least [format %.3f $window] us and moves in steps of [format %.3f [expr {$window / 4.0}]] us. Every row is held to [dict get $limit limit] [dict get $limit unit]." ""
+    lappend lines {*}[table {Corner "Wake-up, hg (us)" "Wake-up, lp (us)" "Wake-up, model bench, hg (us)" "To low power (us)" "To high gain (us)"} $rows] ""
+    lappend lines "The differential IF of `wake_hg` at tt on the [dict get $sheet wake_label] core, with its wake-up time marked." "" \
+        "!\[datasheet_wake\]([link [dict get $sheet out_dir] [dict get $sheet wake_png]])" ""
+    return $lines
+}
+
+proc datasheet::section_area {sheet} {
+    variable root
+    variable drawn
+    variable top
+    set rows {}
     foreach cell $drawn {
-        set report [dict get $runs $cell report]
+        set report [dict get $sheet runs $cell report]
         foreach check {drc lvs} {
+            if {![dict exists $report checks $check items]} {
+                error "$cell/report.json has no $check check"
+            }
             set items [dict get $report checks $check items]
             if {[llength $items] != 1} {
                 error "$cell/report.json holds [llength $items] $check items, expected one"
@@ -1048,64 +1345,26 @@ proc datasheet::main {arguments} {
                 error "$cell/report.json has no $cell.$key"
             }
         }
-        lappend core_rows [list $cell $drc $lvs "[format %.0f [dict get $report figures $cell.area_um2]] um2" \
-            "[format %.1f [dict get $report figures $cell.wiring_fF]] fF"]
+        lappend rows [list $cell [format %.0f [number [dict get $report figures $cell.area_um2] "$cell.area_um2"]] $drc $lvs \
+            [format %.1f [number [dict get $report figures $cell.wiring_fF] "$cell.wiring_fF"]]]
     }
-    lappend lines "DRC, LVS and extraction of the drawn cells come from their own runs:" ""
-    lappend lines {*}[table {Cell DRC LVS Area "Extracted wiring capacitance"} $core_rows] ""
-
-    # LO WINDOW
-    lappend lines "## LO common-mode window" ""
-    lappend lines "The window is the span of LO common modes over which the RF pair and the tail keep 20 mV beyond Vdsat under LO drive in both modes, from the `mixer_lo` sweep of [join [dict get $window levels] {, }] on the schematic (`doc/crossings_schematic.md`, commit [dict get $window commit]). Each edge is known to the sweep step." ""
-    set window_rows {}
-    dict for {corner span} [dict get $window windows] {
-        lappend window_rows [list $corner $span]
+    set picture [file join $root doc $top.png]
+    if {![file exists $picture]} {
+        error "missing $picture (make pictures)"
     }
-    lappend lines {*}[table {Corner Window} $window_rows] ""
+    set lines [list "## Area" ""]
+    lappend lines "Each drawn cell has its own configuration, which runs the kit's DRC and LVS and extracts its wiring. The top cell $top places and routes the five blocks, and its area is the core's." ""
+    lappend lines {*}[table {Cell "Area (um2)" DRC LVS "Extracted wiring (fF)"} $rows] ""
+    lappend lines "The top cell, from the GDS of `make layout` (`make pictures`)." "" \
+        "!\[$top\]([link [dict get $sheet out_dir] $picture])" ""
+    return $lines
+}
 
-    # POWER-DOWN
-    lappend lines "## Power-down current" ""
-    set pd_rows {}
-    foreach corner $corners {
-        lappend pd_rows [list $corner "[format_value [value_at $main idd_pd_hg $corner]] uA" \
-            "[format_value [value_at $main idd_pd_lp $corner]] uA"]
-    }
-    set pd_row [row_named [dict get $results siemix] idd_pd_hg]
-    lappend lines "Supply current with en low, from the wake benches before en rises (rows idd_pd_hg and idd_pd_lp, [dict get $pd_row limit] [dict get $pd_row unit])." ""
-    lappend lines {*}[table {Corner "mode pin high" "mode pin low"} $pd_rows] ""
-
-    # TUNING
-    lappend lines "## Bank tuning" ""
-    lappend lines "The trim picks the code whose centre lies nearest 1575.42 MHz. Room counts the codes left to each end of the bank." ""
-    set tune_rows {}
-    foreach record $tune {
-        lappend tune_rows [list "\[[dict get $record corner]\]([link $out_dir [dict get $record path]])" \
-            [dict get $mode_names [dict get $record mode]] [format %d [dict get $record code]] \
-            "[format %.2f [dict get $record centre]] MHz" \
-            [format %d [dict get $record low_codes]] [format %d [dict get $record high_codes]] \
-            "[format %.2f [dict get $record range]] MHz" "[format %.2f [dict get $record step]] MHz" \
-            [expr {[llength [dict get $record misses]] ? [join [dict get $record misses] {, }] : "none"}] \
-            [dict get $record commit]]
-    }
-    lappend lines {*}[table {Corner Mode Code Centre "Room to 0" "Room to 15" Range "Largest step" Missed Commit} $tune_rows] ""
-
-    # CROSSINGS
-    lappend lines "## Crossings" ""
-    set crossing_rows {}
-    foreach view {schematic extracted} {
-        set record [dict get $crossings $view]
-        set missed [dict get $record missed]
-        lappend crossing_rows [list "\[$view\]([link $out_dir [file join $records_dir crossings_$view.md]])" \
-            [dict get $record commit] [llength [dict get $record met]] \
-            [expr {[llength $missed] ? [join $missed {, }] : "none"}]]
-    }
-    lappend lines "The crossings records list every figure and row verdict of the block benches at ss_cold and the four crossings of `bench/crossings.toml`." ""
-    lappend lines {*}[table {Record Commit "Rows met" "Rows missed"} $crossing_rows] ""
-
-    # CASCADE NOISE
+proc datasheet::section_noise {sheet} {
+    set cascade [dict get $sheet cascade]
     set tt [dict get $cascade tt]
-    lappend lines "## Cascade noise" ""
-    lappend lines "The noise figure of the whole chain is a Friis estimate from .noise, because ngspice has no periodic noise analysis. The figures are from `bench/cascade_noise.tcl` in high gain at code [dict get $tt code] on the [dict get $tt netlist] core." ""
+    set lines [list "## Cascade noise estimate" ""]
+    lappend lines "The noise figure of the whole chain is an estimate from Friis' formula on .noise runs, because ngspice has no periodic noise analysis. The figures are from `bench/cascade_noise.tcl` in high gain at code [dict get $tt code] on the [dict get $tt netlist] core." ""
     lappend lines "- Method: [dict get $tt method]." "- Assumptions: [dict get $tt assumptions]." ""
     set labels {
         nf_balun_db "Balun noise figure, F1 (dB)"
@@ -1116,47 +1375,144 @@ proc datasheet::main {arguments} {
         nf_cascade_image_rejected_db "Chain noise figure behind an ideal image rejection (dB)"
     }
     set cascade_corners [dict keys $cascade]
-    set noise_rows {}
+    set rows {}
     dict for {name label} $labels {
         set row [list $label]
         foreach corner $cascade_corners {
             lappend row [format %.2f [dict get $cascade $corner $name]]
         }
-        lappend noise_rows $row
+        lappend rows $row
     }
-    lappend lines {*}[table [list "Friis estimate from .noise" {*}$cascade_corners] $noise_rows] ""
+    lappend lines {*}[table [list "Friis estimate from .noise" {*}$cascade_corners] $rows] ""
     lappend lines "The path does not reject the image, so the mixer's noise factor counts the balun's whole output noise at 1567.236 MHz as added noise. The last row leaves that term out, as a path that rejects the image would." ""
+    return $lines
+}
 
-    # PLOTS
-    set head [exec git -C $root rev-parse --short=7 HEAD]
-    if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
-        append head " (with local changes)"
-    }
-    lappend lines "## Plots" ""
-    lappend lines "The `gain_curve` and `balun_curve` curves and the cascade noise come from the datasheet's own runs, and this file was generated at commit $head. The other data are those of the sign-off runs." ""
-    lappend lines "Conversion gain against RF frequency at tt for codes 0, the tuned code and 15. The lines are the model's conversion gain from the formula of `model/siemix.sv`, with $model_source. The open points are the $gain_label balun's AC response across the tank ends (`gain_curve`) plus the `mixer_lo` gain of the siemix_mixer run at tt, and the filled point is the chain transient of `conv_hg` or `conv_lp` at the tuned code." ""
-    lappend lines "The same parameter file run through `model/siemix.sv` in Icarus gives [format %.2f [dict get $driven model_gain_hg_db]] dB in high gain and [format %.2f [dict get $driven model_gain_lp_db]] dB in low power at 1575.42 MHz and the tuned codes, within 0.01 dB of the formula." ""
-    foreach png $plots {
-        lappend lines "!\[[file rootname [file tail $png]]\]([link $out_dir $png])" ""
-    }
-    lappend lines "S11 and the balun balance over 1545 to 1605 MHz at the four locked corners (`balun_curve`)." "" \
-        "!\[datasheet_s11\]([link $out_dir $s11_png])" "" "!\[datasheet_balance\]([link $out_dir $balance_png])" ""
-    lappend lines "The wake-up waveform of `wake_hg` at tt, with the wake-up time of the sign-off run marked." "" \
-        "!\[datasheet_wake\]([link $out_dir $wake_png])" ""
-    lappend lines "The drawn core, from the GDS of `make layout` (`make pictures`)." ""
-    foreach cell $drawn {
-        set picture [file join $root doc $cell.png]
-        if {![file exists $picture]} {
-            error "missing $picture (make pictures)"
+proc datasheet::section_model {sheet} {
+    variable modes
+    variable corners
+    set params [dict get $sheet params]
+    set tuned [dict get $sheet tuned]
+    set driven [dict get $sheet driven]
+    set main [dict get $sheet main]
+    set lines [list "## Model" ""]
+    lappend lines "`model/siemix.sv` is the real-number model of the path. In mode m at code c its conversion gain at an RF frequency f is G(m,c) - 10 log10(1 + (2 Q (f - fc) / fc)^2) + Gm(m), with the balun's peak gain G and centre fc of each code, the loaded Q and the mixer gain Gm. Its parameters here are [dict get $sheet model_source]." ""
+
+    set rows {}
+    foreach {label key scale format} {
+        "Loaded Q" q 1.0 %.2f
+        "Mixer gain Gm (dB)" mixer_gain_db 1.0 %.2f
+        "Mode-change delay (us)" mode_delay_s 1e6 %.3f
+    } {
+        set row [list $label]
+        foreach mode $modes {
+            lappend row [format $format [expr {$scale * [dict get $params $key $mode]}]]
         }
-        lappend lines "!\[$cell\]([link $out_dir $picture])" ""
+        lappend rows $row
     }
+    set row_code [list "Tuned code at tt"]
+    set row_gain [list "G at the tuned code (dB)"]
+    set row_fc [list "fc at the tuned code (MHz)"]
+    foreach mode $modes {
+        lassign [lindex [dict get $params balun $mode] [dict get $tuned $mode]] gain fc
+        lappend row_code [dict get $tuned $mode]
+        lappend row_gain [format %.2f $gain]
+        lappend row_fc [format %.2f [expr {$fc / 1e6}]]
+    }
+    lappend rows $row_code $row_gain $row_fc
+    lappend lines {*}[table {Parameter "High gain" "Low power"} $rows] ""
+    lappend lines "Both modes share a wake-up delay of [format %.3f [expr {1e6 * [dict get $params wake_delay_s]}]] us and an LO of [format %.3f [expr {[dict get $params lo_frequency_hz] / 1e6}]] MHz. The balun's peak gain and centre at every code:" ""
+    set rows {}
+    for {set code 0} {$code < 16} {incr code} {
+        set row [list $code]
+        foreach mode $modes {
+            lassign [lindex [dict get $params balun $mode] $code] gain fc
+            lappend row [format %.2f $gain] [format %.2f [expr {$fc / 1e6}]]
+        }
+        lappend rows $row
+    }
+    lappend lines {*}[table {Code "G, hg (dB)" "fc, hg (MHz)" "G, lp (dB)" "fc, lp (MHz)"} $rows] ""
 
-    set path [file join $out_dir datasheet.md]
+    set agreement [row_named [dict get $sheet results siemix] model_agreement]
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [format_value [value_at $main model_agreement $corner]]]
+    }
+    lappend lines "The model bench fits these parameters at each corner and compares the model's conversion gain with a chain transient of the transistors at the tuned code of each mode, a code the fit did not use. The table gives the larger difference of the two modes (row model_agreement, [dict get $agreement limit] [dict get $agreement unit])." ""
+    lappend lines {*}[table {Corner "Model against transistors (dB)"} $rows] ""
+    lappend lines "The same parameter file run through `model/siemix.sv` in Icarus gives [format %.2f [dict get $driven model_gain_hg_db]] dB in high gain and [format %.2f [dict get $driven model_gain_lp_db]] dB in low power at 1575.42 MHz and the tuned codes, within 0.01 dB of the formula." ""
+    lappend lines "Conversion gain against RF frequency at tt for codes 0, the tuned code and 15. The lines are the model, and the open points are the [dict get $sheet gain_label] balun's AC response across the tank ends (`gain_curve`) plus the `mixer_lo` gain of the siemix_mixer run at tt. The filled point is the chain transient of `conv_hg` or `conv_lp` at the tuned code." ""
+    foreach png [dict get $sheet gain_pngs] {
+        lappend lines "!\[[file rootname [file tail $png]]\]([link [dict get $sheet out_dir] $png])" ""
+    }
+    return $lines
+}
+
+proc datasheet::section_tuning {sheet} {
+    variable mode_names
+    set path [file join [dict get $sheet records_dir] tune.md]
+    set rows {}
+    foreach row [dict get $sheet tune_rows] {
+        set passives [lsort -unique [list [dict get $row res] [dict get $row cap]]]
+        set missed {}
+        foreach {key label} {range_met range step_met "largest step" centre_met centre room_met room} {
+            if {![dict get $row $key]} {
+                lappend missed $label
+            }
+        }
+        lappend rows [list [dict get $row corner] \
+            "[dict get $row process], [dict get $row vdd] V, [dict get $row temp] C, [join $passives /]" \
+            [dict get $mode_names [dict get $row mode]] [dict get $row code] \
+            [format %.2f [dict get $row centre_mhz]] [dict get $row room_low_codes] [dict get $row room_high_codes] \
+            [format %.2f [dict get $row range_mhz]] [format %.2f [dict get $row step_mhz]] \
+            [format %.2f [dict get $row gain_db]] [expr {[llength $missed] ? [join $missed {, }] : "none"}] \
+            [dict get $row commit]]
+    }
+    set lines [list "## Bank tuning" ""]
+    lappend lines "The trim search picks the code whose centre lies nearest 1575.42 MHz, on the extracted core at every corner and crossing (`make tune`, \[tune.md\]([link [dict get $sheet out_dir] $path])). Room counts the codes left to each end of the bank, the gain is the balun's peak gain at the tuned code, and Missed names the architecture's targets for range, largest step, centre error and room that a row misses. The benches run their own trim search and read no record." ""
+    lappend lines {*}[table {Corner Setting Mode Code "Centre (MHz)" "Room to 0" "Room to 15" "Range (MHz)" "Largest step (MHz)" "Balun gain (dB)" Missed Commit} $rows] ""
+    return $lines
+}
+
+proc datasheet::section_crossings {sheet} {
+    set rows {}
+    foreach view {schematic extracted} {
+        set record [dict get $sheet crossing_records $view]
+        set missed [dict get $record missed]
+        set path [file join [dict get $sheet records_dir] crossings_$view.md]
+        lappend rows [list "\[$view\]([link [dict get $sheet out_dir] $path])" [dict get $record commit] \
+            [llength [dict get $record met]] [expr {[llength $missed] ? [join $missed {, }] : "none"}]]
+    }
+    set lines [list "## Crossings" ""]
+    lappend lines "The crossings records list every figure and row verdict of the block benches at ss_cold and the four crossings of `bench/crossings.toml`." ""
+    lappend lines {*}[table {Record Commit "Rows met" "Rows missed"} $rows] ""
+    return $lines
+}
+
+proc datasheet::write_sheet {sheet lines} {
+    set path [file join [dict get $sheet out_dir] datasheet.md]
     set fh [open $path w]
     puts $fh [join $lines \n]
     close $fh
     puts "wrote $path"
+}
+
+proc datasheet::main {arguments} {
+    variable root
+    set sheet [parse_options $arguments]
+    set sheet [load_signoff $sheet]
+    set sheet [load_records $sheet]
+    refuse_stale $root [record_commits $sheet]
+    require_tools
+    set sheet [load_own_runs $sheet]
+    set sheet [plot_gain $sheet]
+    set sheet [plot_balun $sheet]
+    set sheet [plot_wake $sheet]
+    set lines {}
+    foreach section {title description pins modes results window mismatch power_down timing area noise model tuning crossings} {
+        lappend lines {*}[section_$section $sheet]
+    }
+    write_sheet $sheet $lines
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -18,6 +18,82 @@ proc case_text {name} {
     return $text
 }
 
+proc scratch_dir {name} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] datasheet_${name}_[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# TUNE RECORD STAND-IN
+# tune::rows of tcl/tune.tcl reads doc/tune.md. These cases swap in a reader of a plain table
+# whose header names the keys, so they keep to the datasheet's side of that procedure.
+proc stand_in_tune_rows {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set keys {}
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] ne "|" || [string match {|---*} $line]} {
+            continue
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {$keys eq ""} {
+            set keys $cells
+            continue
+        }
+        if {[llength $cells] != [llength $keys]} {
+            error "$path: a row holds [llength $cells] cells, expected [llength $keys]"
+        }
+        set row [dict create]
+        foreach key $keys cell $cells {
+            dict set row $key $cell
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc use_stand_in {} {
+    if {[info commands ::tune::rows] ne ""} {
+        rename ::tune::rows ::tune::rows_of_tune_tcl
+    }
+    proc ::tune::rows {path} {
+        stand_in_tune_rows $path
+    }
+}
+
+proc drop_stand_in {} {
+    rename ::tune::rows {}
+    if {[info commands ::tune::rows_of_tune_tcl] ne ""} {
+        rename ::tune::rows_of_tune_tcl ::tune::rows
+    }
+}
+
+# A throwaway repository with two commits that differ in a circuit file, and a document.
+proc scratch_repo {} {
+    set dir [scratch_dir repo]
+    set git [list git -C $dir -c user.name=datasheet -c user.email=datasheet@localhost -c commit.gpgsign=false]
+    exec git -C $dir init -q
+    write_file [file join $dir spice siemix_mixer.sp] ".subckt siemix_mixer a b\nr1 a b 1k\n.ends\n"
+    write_file [file join $dir README.md] "Siemix\n"
+    exec {*}$git add -A
+    exec {*}$git commit -q --no-verify -m first
+    set first [exec git -C $dir rev-parse --short=7 HEAD]
+    write_file [file join $dir spice siemix_mixer.sp] ".subckt siemix_mixer a b\nr1 a b 2k\n.ends\n"
+    exec {*}$git commit -q --no-verify -a -m second
+    set second [exec git -C $dir rev-parse --short=7 HEAD]
+    return [list $dir $first $second]
+}
+
 # Source noise density of 50 ohm at 290 K, the unit of the cascade cases.
 set unit [expr {4.0 * 1.380649e-23 * 290.0 * 50.0}]
 set density [expr {sqrt($unit)}]
@@ -166,19 +242,41 @@ test stage-3 {a flat core without any mixer element fails} -setup {
 # JSON
 
 test json-1 {objects, arrays, escapes, numbers and words} -body {
-    set report [datasheet::json [case_text datasheet_report.json]]
+    set report [datasheet::read_json [file join $cases datasheet_report.json] "sign-off report"]
     list [dict get $report verdict] [dict get $report top] [dict get $report figures spec.s11_hg] \
         [llength [dict get $report checks spec items]] \
         [dict get [lindex [dict get $report checks spec items] 1] text]
 } -result [list OPEN null -13.412 2 "there is no \[\[bench\]\] named \"model\"\tyet \u00b5"]
 
-test json-2 {a doubled comma fails} -body {
-    datasheet::json [case_text datasheet_report_garbled.json]
-} -returnCodes error -match glob -result {JSON: expected a key*}
+test json-2 {a doubled comma fails and names the file} -body {
+    datasheet::read_json [file join $cases datasheet_report_garbled.json] "sign-off report"
+} -returnCodes error -match glob -result {sign-off report */datasheet_report_garbled.json is not valid JSON: *}
 
 test json-3 {an unterminated object fails} -body {
-    datasheet::json "\{\"verdict\": \"OPEN\""
-} -returnCodes error -match glob -result {JSON: *}
+    datasheet::read_json [file join $cases datasheet_report_unterminated.json] "sign-off report"
+} -returnCodes error -match glob -result {sign-off report */datasheet_report_unterminated.json is not valid JSON*}
+
+test json-4 {a bare word that tcllib's reader would skip fails} -setup {
+    set scratch [scratch_dir json]
+    write_file [file join $scratch report.json] "\{\"verdict\": \"PASS\", \"top\": siemix 3\}\n"
+} -body {
+    datasheet::read_json [file join $scratch report.json] "sign-off report"
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {sign-off report */report.json is not valid JSON}
+
+test json-5 {a missing report fails} -body {
+    datasheet::read_json [file join $cases datasheet_absent.json] "sign-off report"
+} -returnCodes error -match glob -result {missing sign-off report: */datasheet_absent.json}
+
+test json-6 {a report that is no object fails} -setup {
+    set scratch [scratch_dir json]
+    write_file [file join $scratch report.json] "\[\"verdict\", \"PASS\"\]\n"
+} -body {
+    datasheet::read_json [file join $scratch report.json] "sign-off report"
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {sign-off report */report.json holds no JSON object}
 
 # SIGN-OFF FILES
 
@@ -249,46 +347,213 @@ test commit-2 {a hash that matches no commit falls back to git} -body {
     list [expr {$commit eq [exec git -C $project rev-parse --short=7 HEAD]}] $how
 } -result {1 git}
 
+test dirs-1 {a run folder is named after its corner and settings} -body {
+    list [datasheet::bench_dir {dir /runs/siemix_mixer} mixer_op "ss_hot vlo=0.88"] \
+        [datasheet::bench_dir {dir /runs/siemix} phase_hg "tt sample 5"]
+} -result {/runs/siemix_mixer/spec/mixer_op/ss_hot_vlo_0.88 /runs/siemix/spec/phase_hg/tt_sample_5}
+
+test worst-1 {the worst value against a floor, a ceiling and both} -body {
+    list [datasheet::worst_of 20 "" {46.1 20.5 87.3}] [datasheet::worst_of "" 1.5 {0.3 0.9 0.2}] \
+        [datasheet::worst_of 172 188 {186.5 175.0 181.9}] [datasheet::worst_of -1 -1 {0 -2}]
+} -result {20.5 0.9 186.5 0}
+
+test worst-2 {a row without a bound fails} -body {
+    datasheet::worst_of "" "" {1 2}
+} -returnCodes error -result {no bound to judge 1 against}
+
+test corners-1 {a corner's figure, its setting and the worst of its samples} -body {
+    set values {}
+    foreach {where value} {tt 29.01 {ss_hot vlo=0.88} 84.121 {ff_hot_wcs sample 1} 52.4 {ff_hot_wcs sample 2} 46.1 {ff_hot_wcs sample 3} 61.0} {
+        lappend values [dict create where $where value $value]
+    }
+    set row [dict create min 20 max "" corners [datasheet::by_corner $values]]
+    lmap corner {tt ss_hot ff_hot_wcs ss_cold} {datasheet::corner_text $row $corner}
+} -result {29.01 {84.12 (vlo=0.88)} {46.1 (worst of 3)} {}}
+
+test spread-1 {least and greatest of the samples at each corner} -body {
+    set values {}
+    foreach {where value} {ss_hot 70.0 {ss_hot sample 1} 69.5 {ss_hot sample 2} 113.3 {ff_hot_wcs sample 1} 52.4 {ff_hot_wcs sample 2} 51.1} {
+        lappend values [dict create row mismatch_drive_hg where $where value $value]
+    }
+    datasheet::spread [dict create config siemix_mixer values $values] mismatch_drive_hg
+} -result {ss_hot {count 2 least 69.5 greatest 113.3} ff_hot_wcs {count 2 least 51.1 greatest 52.4}}
+
+test spread-2 {a row without samples fails} -body {
+    datasheet::spread [dict create config siemix_mixer values [list [dict create row lo_margin_hg where tt value 84.0]]] lo_margin_hg
+} -returnCodes error -result {siemix_mixer row lo_margin_hg has no mismatch samples}
+
 # RECORDS
 
-test tune-1 {figures of a tune record} -body {
-    set record [datasheet::tune_record [file join $cases datasheet_tune.md]]
-    lmap key {corner mode commit code centre low_codes high_mhz range step error misses} {dict get $record $key}
-} -result {ss_cold hg 1234abc 3 1580.00 3 155.42 220.00 20.00 +4.58 range}
-
-test tune-2 {a garbled step fails} -body {
-    datasheet::tune_record [file join $cases datasheet_tune_garbled.md]
-} -returnCodes error -match glob -result {*cannot read "Largest step" from "2O.00 MHz"}
-
-test tune-3 {a missing record is named} -setup {
-    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_test_[pid]]
-    file mkdir $scratch
-    foreach corner $datasheet::corners {
-        foreach mode $datasheet::modes {
-            if {"$corner $mode" ne "ss_cold lp"} {
-                file copy -force [file join $cases datasheet_tune.md] [file join $scratch tune_${corner}_$mode.md]
-            }
-        }
-    }
+test tune-1 {rows of the tune record, read through tune::rows} -setup {
+    use_stand_in
 } -body {
-    datasheet::tune_records $scratch
+    set rows [datasheet::tune_record [file join $cases datasheet_tune.md]]
+    set row [lindex $rows 4]
+    list [llength $rows] [lmap key {corner mode vdd temp code centre_mhz room_high_codes range_mhz step_mhz gain_db range_met step_met commit} {dict get $row $key}] \
+        [lmap row [lrange $rows 0 2] {list [dict get $row corner] [dict get $row mode]}]
+} -cleanup {
+    drop_stand_in
+} -result {16 {ss_cold hg 1.08 -40 2 1574.78 13 239.51 19.66 20.76 0 1 406a611} {{tt hg} {tt lp} {ss_hot hg}}}
+
+test tune-2 {a garbled step fails} -setup {
+    use_stand_in
+} -body {
+    datasheet::tune_record [file join $cases datasheet_tune_garbled.md]
+} -cleanup {
+    drop_stand_in
+} -returnCodes error -match glob -result {*datasheet_tune_garbled.md, ss_cold hg step_mhz is not a number: "2O.00"}
+
+test tune-3 {a missing row is named} -setup {
+    use_stand_in
+    set scratch [scratch_dir tune]
+    set lines [lsearch -all -inline -not [split [case_text datasheet_tune.md] \n] {| ss_cold | lp |*}]
+    write_file [file join $scratch tune.md] [join $lines \n]
+} -body {
+    datasheet::tune_record [file join $scratch tune.md]
+} -cleanup {
+    drop_stand_in
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*tune.md has no row for ss_cold lp (run make tune)}
+
+test tune-4 {a missing record fails} -setup {
+    use_stand_in
+} -body {
+    datasheet::tune_record [file join $cases datasheet_absent.md]
+} -cleanup {
+    drop_stand_in
+} -returnCodes error -match glob -result {missing tune record: */datasheet_absent.md (run make tune)}
+
+test tune-5 {a verdict that is neither 1 nor 0 fails} -setup {
+    use_stand_in
+    set scratch [scratch_dir tune]
+    write_file [file join $scratch tune.md] [string map {"| 19.77 | 20.76 | 1 |" "| 19.77 | 20.76 | met |"} [case_text datasheet_tune.md]]
+} -body {
+    datasheet::tune_record [file join $scratch tune.md]
+} -cleanup {
+    drop_stand_in
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*tune.md, tt hg: range_met is neither 1 nor 0: "met"}
+
+test window-1 {LO window edges at every corner and crossing, and the common window} -body {
+    set window [datasheet::lo_window [file join $cases datasheet_lo_window.md]]
+    list [dict get $window commit] [dict size [dict get $window edges]] [dict get $window edges ss_hot] \
+        [dict get $window edges ff_cold high] [dict get $window common] [dict get $window sweep]
+} -result {abc1234 8 {low 0.855 low_by margin_min_hg_mv high 1.104 high_by switch_vds_hg_v width 249} {above 1.350} {low 0.864 high 0.995 width 132 centre 0.929} {0.650 to 1.350 V in 25 mV steps}}
+
+test window-2 {a garbled edge fails} -body {
+    datasheet::lo_window [file join $cases datasheet_lo_window_garbled.md]
+} -returnCodes error -match glob -result {*cannot read the lower edge "0.855 upward" of ss_hot}
+
+test window-3 {a corner whose window was not measured fails} -setup {
+    set scratch [scratch_dir window]
+    write_file [file join $scratch lo_window.md] [regsub -line {^\| ss_cold \|.*$} [case_text datasheet_lo_window.md] \
+        "| ss_cold | not measured: no figures at 0.650 V | | | | |"]
+} -body {
+    datasheet::lo_window [file join $scratch lo_window.md]
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -result "missing tune records in [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_test_[pid]]: tune_ss_cold_lp.md (run make tune)"
+} -returnCodes error -match glob -result {*the window was not measured at ss_cold (not measured: no figures at 0.650 V)}
 
-test window-1 {LO windows of a crossings record} -body {
-    set window [datasheet::lo_window [file join $cases datasheet_crossings.md]]
-    list [dict get $window commit] [dict get $window windows] [dict get $window levels]
-} -result {abc1234 {tt {0.65 to 0.85 V} ss_hot {0.75 to 0.85 V} ss_cold none} {{0.65 V} {0.75 V} {0.85 V}}}
-
-test window-2 {a garbled window fails} -body {
-    datasheet::lo_window [file join $cases datasheet_crossings_garbled.md]
-} -returnCodes error -match glob -result {*cannot read the window "0.75 V upward" of ss_hot}
+test window-4 {a missing crossing and a missing common window fail} -setup {
+    set scratch [scratch_dir window]
+    write_file [file join $scratch crossing.md] [regsub -line {^\| ss_hot_bcs \|.*\n} [case_text datasheet_lo_window.md] ""]
+    write_file [file join $scratch common.md] [string map {"window common to every corner" "window of every corner"} [case_text datasheet_lo_window.md]]
+} -body {
+    list [catch {datasheet::lo_window [file join $scratch crossing.md]} message] [string range $message end-26 end] \
+        [catch {datasheet::lo_window [file join $scratch common.md]} message] [string range $message end-50 end]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 {has no window at ss_hot_bcs} 1 {gives no window common to every corner and crossing}}
 
 test crossings-1 {met and missed rows} -body {
     set rows [datasheet::crossing_rows [file join $cases datasheet_crossings.md]]
-    list [dict get $rows met] [dict get $rows missed]
-} -result {{gain_hg s11_hg} nf_hg}
+    list [dict get $rows commit] [dict get $rows met] [dict get $rows missed]
+} -result {abc1234 {gain_hg s11_hg} nf_hg}
+
+test crossings-2 {a record with garbled rows fails} -body {
+    datasheet::crossing_rows [file join $cases datasheet_crossings_garbled.md]
+} -returnCodes error -match glob -result {*datasheet_crossings_garbled.md lists no row}
+
+test record-1 {the commit that a record names} -body {
+    list [datasheet::record_commit "Written by `tcl/window.tcl` (`make window`) on commit eb2c81a with uncommitted changes, from"] \
+        [datasheet::record_commit "Written by `tcl/crossings.tcl` (`make crossings`) on commit 86e10bc, from"] \
+        [datasheet::record_commit "Written by `tcl/crossings.tcl` (`make crossings`) from"]
+} -result {{eb2c81a with uncommitted changes} 86e10bc {}}
+
+# STALENESS
+
+test stale-1 {a record from another circuit is refused, naming the file} -setup {
+    lassign [scratch_repo] repo first second
+} -body {
+    list [catch {datasheet::refuse_stale $repo [list [dict create label "LO window record doc/lo_window.md" commit $first]]} message] \
+        [string map [list $first FIRST] $message]
+} -cleanup {
+    file delete -force $repo
+} -result [list 1 "stale records, nothing written:\nLO window record doc/lo_window.md ran on commit FIRST, and these circuit, bench and layout files differ in the checkout: spice/siemix_mixer.sp"]
+
+test stale-2 {the same record at the current commit passes} -setup {
+    lassign [scratch_repo] repo first second
+} -body {
+    list [datasheet::refuse_stale $repo [list [dict create label "LO window record" commit $second] \
+        [dict create label "tune record" commit "commit $second"]]] [datasheet::changed_files $repo $second]
+} -cleanup {
+    file delete -force $repo
+} -result {{} {}}
+
+test stale-3 {a record with local changes is refused} -setup {
+    lassign [scratch_repo] repo first second
+} -body {
+    string map [list $second SECOND] [list [datasheet::stale_reason $repo [dict create label tune commit "$second with local changes"]] \
+        [datasheet::stale_reason $repo [dict create label window commit "$second with uncommitted changes"]]]
+} -cleanup {
+    file delete -force $repo
+} -result {{ran on commit SECOND with local changes, which cannot be compared with the checkout} {ran on commit SECOND with uncommitted changes, which cannot be compared with the checkout}}
+
+test stale-4 {uncommitted and untracked circuit files are refused, other files are not} -setup {
+    lassign [scratch_repo] repo first second
+} -body {
+    set record [dict create label record commit $second]
+    write_file [file join $repo README.md] "Siemix, front end\n"
+    set readme [datasheet::stale_reason $repo $record]
+    write_file [file join $repo spice siemix_mixer.sp] ".subckt siemix_mixer a b\nr1 a b 3k\n.ends\n"
+    write_file [file join $repo layout siemix_mixer.tcl] "box 0 0 1 1\n"
+    string map [list $second SECOND] [list $readme [datasheet::stale_reason $repo $record]]
+} -cleanup {
+    file delete -force $repo
+} -result [list {} "ran on commit SECOND, and these circuit, bench and layout files differ in the checkout: layout/siemix_mixer.tcl, spice/siemix_mixer.sp"]
+
+test stale-5 {a record that names no commit, a garbled one, or one git does not know is refused} -setup {
+    lassign [scratch_repo] repo first second
+} -body {
+    list [datasheet::stale_reason $repo [dict create label run commit ""]] \
+        [datasheet::stale_reason $repo [dict create label run commit "" reason "its input hashes match no commit"]] \
+        [datasheet::stale_reason $repo [dict create label record commit "the last one"]] \
+        [datasheet::stale_reason $repo [dict create label record commit 0123abc]]
+} -cleanup {
+    file delete -force $repo
+} -result {{names no commit} {names no commit: its input hashes match no commit} {names no commit that git can check ("the last one")} {names commit 0123abc, which git does not know}}
+
+test stale-6 {every record is checked and each refusal is named} -setup {
+    lassign [scratch_repo] repo first second
+} -body {
+    list [catch {datasheet::refuse_stale $repo [list [dict create label "crossings record a" commit $first] \
+        [dict create label "crossings record b" commit $second] [dict create label "tune record c" commit ""]]} message] \
+        [string map [list $first FIRST] $message]
+} -cleanup {
+    file delete -force $repo
+} -result [list 1 "stale records, nothing written:\ncrossings record a ran on commit FIRST, and these circuit, bench and layout files differ in the checkout: spice/siemix_mixer.sp\ntune record c names no commit"]
+
+test stale-7 {each sign-off run and record with its commit} -body {
+    set sheet [dict create records_dir [file join $project doc] \
+        runs [dict create siemix {dir /runs/siemix commit f2e899b how inputs} siemix_balun {dir /runs/siemix_balun commit 05f3982 how git} \
+            siemix_bank {dir /runs/b commit 1 how inputs} siemix_mixer {dir /runs/m commit 1 how inputs} \
+            siemix_bias {dir /runs/c commit 1 how inputs} siemix_pwrdn {dir /runs/d commit 1 how inputs} \
+            siemix_core {dir /runs/e commit 1 how inputs}] \
+        tune_rows [list {corner tt mode hg commit 406a611} {corner tt mode lp commit 406a611} {corner ss_hot mode hg commit "406a611 with local changes"}] \
+        window {commit eb2c81a} crossing_records {schematic {commit 86e10bc} extracted {commit 2fb6610}}]
+    set records [datasheet::record_commits $sheet]
+    list [lrange $records 0 1] [lrange $records 7 end]
+} -result {{{label {sign-off run /runs/siemix} commit f2e899b} {label {sign-off run /runs/siemix_balun} commit {} reason {its input hashes match no commit}}} {{label {tune record doc/tune.md, rows tt hg, tt lp,} commit 406a611} {label {tune record doc/tune.md, rows ss_hot hg,} commit {406a611 with local changes}} {label {LO window record doc/lo_window.md} commit eb2c81a} {label {crossings record doc/crossings_schematic.md} commit 86e10bc} {label {crossings record doc/crossings_extracted.md} commit 2fb6610}}}
 
 test figures-1 {figures of a bench log} -body {
     datasheet::log_figures "method: a label\nnf_cascade_db = 9.065\nshares of F: image band 2.1\ngain_balun_db = 4.413\n"
@@ -369,5 +634,29 @@ test generator-1 {a missing sign-off run stops the generator} -body {
 } -cleanup {
     file delete -force [file join $cases no_such_runs] [file join $cases no_such_out]
 } -returnCodes error -match glob -result {datasheet: *missing*}
+
+test generator-2 {stale records stop the generator before anything is written} -setup {
+    use_stand_in
+    set scratch [scratch_dir generator]
+    foreach config $datasheet::configs {
+        write_file [file join $scratch signoff $config report.json] \
+            "\{\"verdict\": \"PASS\", \"checks\": \{\"spec\": \{\"items\": \[\], \"notes\": \[\]\}\}, \"inputs\": \{\}\}\n"
+        write_file [file join $scratch signoff $config spec values.csv] "row,where,value,unit,netlist\n"
+    }
+    file copy [file join $cases datasheet_tune.md] [file join $scratch tune.md]
+    file copy [file join $cases datasheet_lo_window.md] [file join $scratch lo_window.md]
+    file copy [file join $cases datasheet_crossings.md] [file join $scratch crossings_schematic.md]
+    file copy [file join $cases datasheet_crossings.md] [file join $scratch crossings_extracted.md]
+} -body {
+    set status [catch {datasheet::main [list -signoff [file join $scratch signoff] -records $scratch \
+        -runs [file join $scratch runs] -out [file join $scratch out]]} message]
+    list $status [lindex [split $message \n] 0] [llength [split $message \n]] \
+        [regexp -line {^sign-off run \S+/siemix names no commit: its input hashes match no commit$} $message] \
+        [regexp -line {^LO window record \S+/lo_window.md names commit abc1234, which git does not know$} $message] \
+        [file exists [file join $scratch out]] [file exists [file join $scratch runs]]
+} -cleanup {
+    drop_stand_in
+    file delete -force $scratch
+} -result {1 {stale records, nothing written:} 12 1 1 0 0}
 
 cleanupTests

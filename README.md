@@ -152,7 +152,7 @@ Two commands set up and run everything on a machine with the tools below:
 | `make post` | one bench on the extracted core |
 | `make tune CORNER=ss MODE=lp` | the trim search on the extracted core, written to its rows of `doc/tune.md`; without CORNER every corner and crossing, without MODE both modes |
 | `make model` | the model bench at tt on the extracted core, then the model testbench |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last `make test`, the records and three short runs of its own; installs gnuplot-nox when gnuplot is missing |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `make test`, the records and three short runs of its own, or nothing while a run or record is stale (see Open items); installs gnuplot-nox when gnuplot is missing |
 | `make pictures` | the cell pictures in `doc/` from the GDS, with KLayout |
 | `make crossings` | the crossings records `doc/crossings_schematic.md` and `doc/crossings_extracted.md` |
 
@@ -161,7 +161,7 @@ The project needs these tools:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `PDK_ROOT`.
 - Magic and Netgen with the kit's set-up, and KLayout's Python module in `$PYTHON_EXE` (the own rule script and the pictures).
 - Icarus Verilog (`iverilog`, `vvp`) for the model.
-- tclsh 8.6 with tcltest, and GNU make. `.ci/run` installs the Debian packages tcl and make when they are missing and fails when another tool is missing. gnuplot is needed by `make datasheet` alone.
+- tclsh 8.6 with tcltest and tcllib's json, and GNU make. `.ci/run` installs the Debian packages tcl, tcllib and make when they are missing and fails when another tool is missing. gnuplot is needed by `make datasheet` alone.
 
 ## Drawn core
 
@@ -249,7 +249,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 `signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
 
-These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` still takes its LO common-mode window from the schematic sweep in `doc/crossings_schematic.md`, which `make crossings` no longer writes, in place of `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
+These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. Until `make tune`, `make crossings` and `make window` are run again it refuses every record: the crossings records and the window predate the top cell, the window names a commit with uncommitted changes, and since the tune records of 406a611 `bench/cascade_noise.tcl` and a comment of `layout/siemix_core.tcl` have changed. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
