@@ -15,9 +15,8 @@ through by hand and with operating points. The reading found the two faults
 now listed under R17 and the 12-times bleed answers both. Findings R18 to R27
 came from a review of the signed-off core, which ran 30 mismatch samples of the
 mixer's operating point on the extracted core and conv at three LO common
-modes, and from a reading of the revised plan. R18, R19 and R21 to R27 are
-entered below with their fixes. R20 belongs to later work and is entered
-when it is built.
+modes, and from a reading of the revised plan. R18 to R27 are entered
+below with their fixes.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +248,25 @@ when it is built.
        centre of the window common to all of them.
      - ``doc/lo_window.md`` (``make window``); tcltests ``parameters-*``,
        ``bench_parameters-1`` and ``lo_common_mode-*``.
+   * - R20
+     - The README and the datasheet cited the clean-clone run of 0eb2476
+       after four later commits had changed the mixer header, the bank
+       plates, the chain window and the bank steps; the datasheet's tune
+       table showed records of 500a763, and this table still listed built
+       checks as not built.
+     - major
+     - ``make datasheet`` prints beside each sign-off run and record the
+       commit that it ran on, and writes nothing while a circuit, bench or
+       layout file (``spice/``, ``bench/``, ``layout/``, ``model/`` and the
+       simulation and measurement scripts) differs between that commit and
+       the checkout, or while a record names no commit that git can check.
+       The tune record is one file, the failure notes are one file, and this
+       table was read against the files.
+     - tcltests ``stale-1`` to ``stale-7`` on a scratch repository: a record
+       from another circuit is refused with the file named, a record at the
+       checkout passes, local changes and unknown commits are refused, and
+       ``generator-2``: stale records stop the generator before anything is
+       written.
    * - R21
      - Bias and power-down were simulated as schematics with no wire loads,
        and nothing carried the wiring between the three drawn cells (tank
