@@ -65,7 +65,11 @@ set bench_lines [run $view {*}$benches --corner $corner_list --samples 0]
 
 # RECORD
 set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
+# Only the files that the datasheet compares with a record make it dirty, so the records
+# written earlier in the same make run do not.
+set dirty [expr {[string trim [exec git status --porcelain --untracked-files=all -- \
+    spice bench layout model tcl/sim.tcl tcl/measure.tcl tcl/post.tcl tcl/reduce.tcl]] ne "" \
+    ? " with uncommitted changes" : ""}]
 set lines {}
 lappend lines "# Crossings record, $view" ""
 lappend lines "Written by `tcl/crossings.tcl` (`make crossings`) on commit $commit$dirty, from `signoff sim $config`[expr {$view eq "schematic" ? " --schematic" : " on the extracted core"}]. Every figure and every row verdict that the runs printed is listed, misses too." ""

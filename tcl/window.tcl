@@ -116,7 +116,11 @@ proc mv {value} {
     return [format %.3f $value]
 }
 set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
+# Only the files that the datasheet compares with a record make it dirty, so the records
+# written earlier in the same make run do not.
+set dirty [expr {[string trim [exec git status --porcelain --untracked-files=all -- \
+    spice bench layout model tcl/sim.tcl tcl/measure.tcl tcl/post.tcl tcl/reduce.tcl]] ne "" \
+    ? " with uncommitted changes" : ""}]
 set lines {}
 lappend lines "# LO common-mode window" ""
 lappend lines "Written by `tcl/window.tcl` (`make window`) on commit $commit$dirty, from `signoff sim $config mixer_op` on the extracted core at LO common modes of [lindex $levels 0] to [lindex $levels end] V in 25 mV steps, no mismatch. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive and the switches keep 0.25 V at balance, in both modes. Each edge is interpolated between the two levels either side of it." ""
