@@ -98,7 +98,7 @@ The wake-up and mode-change times are the transistors' and the model's alike, si
 
 The LO is a 1571.328 MHz sine of 300 mV peak on each side from 50 ohm per side, at a common mode of 0.93 V. In power-down the mixer rail (vmix) is cut by a PMOS header, so the next stage's IF loads draw nothing through the mixer loads and ifp and ifn fall to vss. The bench's 4 uA reference is not drawn from vdd and is dumped to vss in power-down; the system should switch it off as well.
 
-The stated LO common mode is the centre of the window common to every corner and crossing. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive, and the switches keep 0.25 V at balance, in both modes. `make window` sweeps `mixer_op` on the extracted core from 0.65 to 1.35 V in 25 mV steps and writes `doc/lo_window.md`, whose figures come from the working tree that was then committed unchanged as a3256a2 (the record names its parent, eb2c81a, with uncommitted changes). The lower edge is set by the RF pair at balance in high gain at the slow corners (0.864 V at ss_cold), and the upper edge by the high-gain switch Vds at ff_hot_wcs (0.995 V). The window of a single corner is 249 mV (ss_hot) to more than 600 mV wide, but the windows are offset from each other, so the common window is 132 mV wide and centred on 0.929 V, and the stated value is 0.93 V. Own rows in the mixer's configuration hold the edges 50 mV either side of the stated value (see Mixer bias).
+The stated LO common mode is the centre of the window common to every corner and crossing. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive, and the switches keep 0.25 V at balance, in both modes. `make window` sweeps `mixer_op` on the extracted top cell from 0.65 to 1.35 V in 25 mV steps and writes `doc/lo_window.md`, here on commit 89731f6, whose circuit, benches and layout are those of the final commit. The lower edge is set by the RF pair at balance in high gain at the slow corners (0.864 V at ss_cold), and the upper edge by the high-gain switch Vds at ff_hot_wcs (0.995 V). The window of a single corner is 249 mV (ss_hot) to more than 600 mV wide, but the windows are offset from each other, so the common window is 131 mV wide and centred on 0.929 V, and the stated value is 0.93 V, as on the three drawn blocks before the top cell. Own rows in the mixer's configuration hold the edges 50 mV either side of the stated value (see Mixer bias).
 
 ## Measurement
 
@@ -239,7 +239,7 @@ No bench takes its code from the record. conv compares its own trim search with 
 
 `make crossings` runs s11, nf, phase, mixer_op and both conv benches at ss_cold and the four crossings of `bench/crossings.toml`: ff at 1.08 V and 85 C with wcs passives (ff_hot_wcs), ss at 1.08 V and 85 C with bcs passives (ss_hot_bcs), ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs) and ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs). It then runs `make window` (see Pins). The records are `doc/crossings_schematic.md`, `doc/crossings_extracted.md` and `doc/lo_window.md`. `bench/crossings.toml` also holds ff_hot_high (ff, 1.32 V, 85 C) for `make sim BENCH=pd_leak`, which is no crossing of the specification's ranges, so `make crossings` leaves it out.
 
-On the three drawn blocks of commit 2fb6610, before the top cell, every row held at the crossings (`doc/crossings_extracted.md`): high-gain gain 27.6 to 29.7 dB, low-power gain 21.5 to 23.3 dB, S11 at most -14.0 dB, phase 181.8 to 184.7 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 33 mV and switch Vds at least 0.27 V (both at ff_hot_wcs, low power for the switch), and tuned codes from 2 to 10. The schematic record (commit 86e10bc) and its LO common-mode sweep on the schematic predate the mode-dependent bleed, and both crossings records predate the mixer bias of the Mixer bias section and the top cell. They were not run again.
+On the extracted top cell every row held at the crossings (`doc/crossings_extracted.md`, commit 89731f6, whose circuit, benches and layout are those of the final commit): high-gain gain 27.4 to 29.3 dB, low-power gain 21.0 to 22.8 dB (both lowest at ss_cold_bcs), S11 at most -13.9 dB, phase 181.9 to 182.2 degrees, noise figure at most 4.0 dB (ff_hot_wcs), mixer margin at balance at least 60.7 mV and switch Vds at least 0.309 V (both at ff_hot_wcs), and tuned codes from 2 to 10 with every difference from the tune record zero. On the schematic (`doc/crossings_schematic.md`, commit 3043cad) every row held too except the tune record rows, because the schematic tank carries less capacitance and tunes two or three codes higher than the extracted core that the record holds.
 
 ## Noise of the whole chain
 
@@ -249,7 +249,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 `signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
 
-These records predate the mixer bias of the Mixer bias section or the top cell and were not run again: both crossings records, the LO common-mode window (`doc/lo_window.md`) and `doc/datasheet.md`. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. Until `make tune`, `make crossings` and `make window` are run again it refuses every record: the crossings records and the window predate the top cell, the window names a commit with uncommitted changes, and since the tune records of 406a611 `bench/cascade_noise.tcl` and a comment of `layout/siemix_core.tcl` have changed. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
+The tune record, both crossings records and the LO common-mode window were run again on the final circuit, benches and layout. `doc/datasheet.md` was not: it holds the run of commit 0eb2476, before the mixer bias of the Mixer bias section and the top cell. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
