@@ -266,7 +266,10 @@ below with their fixes.
        from another circuit is refused with the file named, a record at the
        checkout passes, local changes and unknown commits are refused, and
        ``generator-2``: stale records stop the generator before anything is
-       written.
+       written. The README and ``doc/datasheet.md`` were regenerated from the
+       clean-clone run of commit 7f27231, the records from runs on commits
+       f409f1e, 3043cad and 89731f6, whose circuit, benches and layout are
+       those of 7f27231.
    * - R21
      - Bias and power-down were simulated as schematics with no wire loads,
        and nothing carried the wiring between the three drawn cells (tank
