@@ -2,6 +2,7 @@
 # record in doc/. The LO common-mode window has its own record (tcl/window.tcl).
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tcl records.tcl]
 
 set view [lindex $argv 0]
 if {$view ni {schematic extracted}} {
@@ -64,15 +65,10 @@ set corner_list [join $crossings ,]
 set bench_lines [run $view {*}$benches --corner $corner_list --samples 0]
 
 # RECORD
-set commit [string trim [exec git rev-parse --short HEAD]]
-# Only the files that the datasheet compares with a record make it dirty, so the records
-# written earlier in the same make run do not.
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=all -- \
-    spice bench layout model tcl/sim.tcl tcl/measure.tcl tcl/post.tcl tcl/reduce.tcl]] ne "" \
-    ? " with uncommitted changes" : ""}]
+set commit [::records::commit]
 set lines {}
 lappend lines "# Crossings record, $view" ""
-lappend lines "Written by `tcl/crossings.tcl` (`make crossings`) on commit $commit$dirty, from `signoff sim $config`[expr {$view eq "schematic" ? " --schematic" : " on the extracted core"}]. Every figure and every row verdict that the runs printed is listed, misses too." ""
+lappend lines "Written by `tcl/crossings.tcl` (`make crossings`) on commit $commit, from `signoff sim $config`[expr {$view eq "schematic" ? " --schematic" : " on the extracted core"}]. Every figure and every row verdict that the runs printed is listed, misses too." ""
 
 lappend lines "## Bench figures" ""
 lappend lines "| Bench | Corner | Figures |" "|---|---|---|"

@@ -16,13 +16,11 @@ namespace eval datasheet {
         nf_cascade_db nf_cascade_image_rejected_db}
     variable tune_keys {corner mode process vdd temp res cap code centre_mhz room_low_codes
         room_high_codes range_mhz step_mhz gain_db range_met step_met centre_met room_met commit}
-
-    # Circuit, bench and layout files: a record is stale when one of them differs from its commit.
-    variable circuit_paths {spice bench layout model tcl/sim.tcl tcl/measure.tcl tcl/post.tcl tcl/reduce.tcl}
 }
 source [file join $datasheet::root tcl measure.tcl]
 source [file join $datasheet::root tcl sim.tcl]
 source [file join $datasheet::root tcl tune.tcl]
+source [file join $datasheet::root tcl records.tcl]
 
 # FILES
 
@@ -643,7 +641,7 @@ proc datasheet::cascade_run {dir} {
 # Tracked circuit, bench and layout files that differ between a commit and the working
 # tree under root, with untracked files in the same folders.
 proc datasheet::changed_files {root commit} {
-    variable circuit_paths
+    set circuit_paths $::records::circuit_paths
     set changed [exec git -C $root diff --no-renames --name-only $commit -- {*}$circuit_paths]
     append changed \n [exec git -C $root ls-files --others --exclude-standard -- {*}$circuit_paths]
     return [lsort -unique [lsearch -all -inline -not [split $changed \n] ""]]

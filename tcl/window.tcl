@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tcl measure.tcl]
 source [file join $root tcl sim.tcl]
+source [file join $root tcl records.tcl]
 
 set cores [expr {[info exists env(CORES)] ? $env(CORES) : [exec nproc]}]
 set config bench/crossings.toml
@@ -115,15 +116,10 @@ proc mv {value} {
     if {![string is double -strict $value]} { return $value }
     return [format %.3f $value]
 }
-set commit [string trim [exec git rev-parse --short HEAD]]
-# Only the files that the datasheet compares with a record make it dirty, so the records
-# written earlier in the same make run do not.
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=all -- \
-    spice bench layout model tcl/sim.tcl tcl/measure.tcl tcl/post.tcl tcl/reduce.tcl]] ne "" \
-    ? " with uncommitted changes" : ""}]
+set commit [::records::commit]
 set lines {}
 lappend lines "# LO common-mode window" ""
-lappend lines "Written by `tcl/window.tcl` (`make window`) on commit $commit$dirty, from `signoff sim $config mixer_op` on the extracted core at LO common modes of [lindex $levels 0] to [lindex $levels end] V in 25 mV steps, no mismatch. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive and the switches keep 0.25 V at balance, in both modes. Each edge is interpolated between the two levels either side of it." ""
+lappend lines "Written by `tcl/window.tcl` (`make window`) on commit $commit, from `signoff sim $config mixer_op` on the extracted core at LO common modes of [lindex $levels 0] to [lindex $levels end] V in 25 mV steps, no mismatch. Inside the window every mixer device keeps 20 mV beyond Vdsat at balance, the RF pair and tail keep 20 mV under LO drive and the switches keep 0.25 V at balance, in both modes. Each edge is interpolated between the two levels either side of it." ""
 lappend lines "| Corner | Lower edge (V) | Set by | Upper edge (V) | Set by | Width (mV) |" "|---|---|---|---|---|---|"
 dict for {corner entry} $edges {
     lassign $entry low high problem low_by high_by
