@@ -267,3 +267,39 @@ A bleed stack with no RF copy, its tail copy on the PMOS diode, was tried on the
 | Switch Vds, worst sample, high gain / low power | 0.379 / 0.394 V | 0.280 / 0.292 V |
 
 The mixer's own low-power gain under LO drive at ff_cold fell from 3.86 to 3.33 dB in the same run, against its 3 dB row.
+
+## The first top cell failed LVS and DRC
+
+### Symptom
+
+The first `siemix_core` drawn by `layout/siemix_core.tcl` failed the kit's LVS through `signoff run signoff/siemix_core.toml --only drc,lvs`: outp and outn each carried a cap_cmim top plate, an rsil end and an RF gate instead of the mixer's input plate, and iref was shorted to pd. DRC found two Metal2 spacing errors beside the bias cell's left edge, and a later version of the tank pair two TopMetal1 notches where the 2 um runs left the bank rails.
+
+### Cause
+
+Above the mixer's input pins the TopMetal1 is the RF gate plate (gatep, gaten), and the pair landed on it; the input plate is the Metal5 under it. The via of the iref pin sat at the pin's centre, inside the bias cell, where its Metal2 pad met the cell's pd line. The narrow tank run began inside the end of the 4 um rail and left a notch under 1.64 um.
+
+### Fix
+
+The pair now ends on TopMetal1 below the mixer and comes up into the pin on Metal5. Every Metal3 pin on a cell's left edge is extended 1 um out of the cell and takes its via there. The tank run keeps the rail's 4 um width up to the jog.
+
+### Verification
+
+DRC and LVS of `signoff/siemix_core.toml` passed on the working tree that became commit 406a611, and in every clean-clone run since (abf54c9, f2e899b, 7f27231, 0dc84ff).
+
+## Generated resistors lost their EXTBlock in the top cell's GDS
+
+### Symptom
+
+A top cell that held the drawn mixer extracted with no rsil at all: signoff reported the resistors without EXTBlock (111/0), so they were no devices, while the mixer's own GDS from the same Magic run held every EXTBlock.
+
+### Cause
+
+In one Magic session, a generated rsil cell that has already been written to one GDS loses its EXTBlock in the next GDS that holds it. Reading the cell back from its `.mag` file restores it.
+
+### Fix
+
+`layout/build.tcl` flushes every generated device cell, reading it back from disk, after the five blocks are written and before the top cell is built.
+
+### Verification
+
+The top cell's GDS carries the rsil EXTBlock of every block, and its LVS matched in the clean-clone runs of abf54c9, f2e899b, 7f27231 and 0dc84ff.
