@@ -369,3 +369,9 @@ below with their fixes.
        and noise rows.
      - S11 rows at every corner in both bands once the L5 mode is built;
        not run yet, because the L5 mode is not built.
+   * - R28
+     - Extracted figures came from the reduced netlist, which tunes higher
+       than Magic's; vdd, the tank's tap, was never said to need an RF ground.
+     - major
+     - The README and datasheet say both.
+     - Documents only; no row.

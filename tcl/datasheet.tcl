@@ -1049,13 +1049,13 @@ proc datasheet::section_title {sheet} {
 proc datasheet::section_description {sheet} {
     return [list "## Description" "" \
         "Siemix is the in-phase receive path of a GNSS L1 front end in IHP SG13G2. A 50 ohm source at 1575.42 MHz drives an inductively degenerated cascode stage whose load is a centre-tapped tank with its tap at vdd, so the two tank ends swing in antiphase. A 4-bit cmim bank across the tank ends tunes the band, and a double-balanced Gilbert mixer with rsil loads converts to an IF of 4.092 MHz with an LO of 1571.328 MHz. The image at 1567.236 MHz is not rejected in this path. Cascode mirrors from a 4 uA reference set a high-gain and a low-power mode, and a power-down block gates the mirrors, clamps every bias node and opens the mixer's supply header." "" \
-        "The coils are lumped models with a Q of 8 and a tap coupling of 0.8, outside the drawn core. The five blocks are drawn and placed and routed in the top cell siemix_core, and every figure marked extracted on the main configuration comes from the flat extraction of that cell." ""]
+        "The coils are lumped models with a Q of 8 and a tap coupling of 0.8, outside the drawn core. The five blocks are drawn and placed and routed in the top cell siemix_core, and every figure marked extracted on the main configuration comes from the flat extraction of that cell after `tcl/reduce.tcl` has merged its MOS fingers and folded its long rsil chains, which raises the tank's centre, loaded Q and gain over the unreduced netlist (see the README, Drawn core)." ""]
 }
 
 proc datasheet::section_pins {sheet} {
     set lines [list "## Pins" ""]
     lappend lines {*}[table {Pin Direction Function} {
-        {"vdd, vss" supply "1.08 to 1.32 V"}
+        {"vdd, vss" supply "1.08 to 1.32 V. vdd is also the tank's centre tap, so it must be an RF ground at 1575.42 MHz at the macro. Every row here was met with an ideal supply. Inductance on vdd with little die capacitance, or die capacitance that resonates with it near the band, turns the balun's phase away from 180 degrees and fails the phase row."}
         {rfin input "RF from 50 ohm, DC blocked inside"}
         {"lop, lon" input "LO, 300 mV peak each side from 50 ohm, DC coupled to the switching quad"}
         {"ifp, ifn" output "differential IF, each loaded by 50 kohm and 100 fF"}
@@ -1173,7 +1173,7 @@ proc datasheet::section_results {sheet} {
     dict for {combo benches} $combos {
         lassign $combo extracted rest
         if {$top in $extracted} {
-            set text "the flat extraction of the top cell $top"
+            set text "the flat extraction of the top cell $top, reduced by `tcl/reduce.tcl`"
         } elseif {[llength $extracted]} {
             set text "[join $extracted {, }] extracted"
         } else {

@@ -10,7 +10,9 @@ namespace eval reduce {
 # core ten to thirty times slower to simulate than the schematic. Fingers with the same nets,
 # width and length are one multi-finger device, as the schematic writes it: their widths and
 # junction areas add and ng counts them. A dummy with all four terminals on one net carries
-# nothing and is left out. Every other line, the wiring capacitance too, is kept.
+# nothing and is left out. Every other line, the wiring capacitance too, is kept. The kit's
+# sg13_lv cards scale the outer fringe capacitance by 1/ng (cfrw), so a merged device
+# carries one finger's outer fringe in all and less capacitance than its fingers did.
 proc reduce::fingers {text} {
     variable models
     variable areas

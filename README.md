@@ -84,7 +84,7 @@ The wake-up and mode-change times are the transistors' and the model's alike, si
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V. vdd is also the tank's centre tap, so it must be an RF ground at 1575.42 MHz at the macro. Every row here was met with an ideal supply. Inductance on vdd with little die capacitance, or die capacitance that resonates with it near the band, turns the balun's phase away from 180 degrees and fails the phase row. |
 | rfin | input | RF from 50 ohm, DC blocked inside |
 | lop, lon | input | LO, DC coupled to the switching quad |
 | ifp, ifn | output | differential IF, each loaded by 50 kohm and 100 fF |
@@ -180,6 +180,8 @@ The top cell stacks the balun, the bank (turned a quarter) and the mixer on one 
 
 Magic extracts every MOS finger and every folded rsil piece as a device of its own, which made the extracted chain transient more than ten times slower than the schematic. `tcl/reduce.tcl` merges fingers with equal nets into multi-finger devices and folds the long bias and pull resistor chains (20 pieces) into one resistor each, as `signoff` compares them with the schematic. Those folded resistors read 3.5% low, because one pair of end contacts stands for twenty, and they carry no DC current. The mixer loads and the balun's bias resistor stay piece by piece. Pictures of the cells and of the top cell are `doc/siemix_*.png` (`make pictures`).
 
+The reduction is not neutral at 1.5 GHz. The kit's sg13_lv cards scale the outer fringe capacitance by 1/ng, so a merged device carries one finger's fringe where Magic's netlist carries one per finger, and a folded pull-resistor chain loses the loss of its distributed capacitance. The reduced netlist therefore tunes higher, with a higher loaded Q and more gain, than Magic's unreduced netlist of the same layout. Every extracted figure in this README, the datasheet and the tune record is the reduced netlist's.
+
 The own rule script `layout/rules.py` measures LU.b and the wide-metal spacing rules of the specification on the five blocks and the top cell (bench `layout_rules`), with its tests on generated layouts in `tests/rules.test`.
 
 The mixer's bleed depends on the mode (review finding R17): in high gain the PMOS sources carry three quarters of each RF pair current, and in low power a second reference diode, switched in by hg, cuts that to half. The mixer therefore has an hg port beside the ports of the architecture's block table. The design notes on failures, section "Low-power mixer gain after extraction", hold the attempts and their figures.
@@ -231,7 +233,7 @@ Against the three drawn blocks with schematic bias and power-down (run of b186fa
 
 `make tune` writes the bank tuning record `doc/tune.md`. Its trim table has a row for each corner and crossing in each mode, with the tuned code and its centre, the room to each end, the range, the largest step, the balun's peak gain at the tuned code, the verdicts against the architecture's targets and the commit that the row ran on. Tables of the centre frequency and the loaded Q of every code follow it. A run of part of the corners or modes rewrites its own rows and keeps the others, and it fails if the record is missing or cannot be read. `tune::rows` in `tcl/tune.tcl` reads the trim table, and `tune::recorded_code` the code of one row.
 
-The record holds the trim searches of commit f409f1e, whose circuit and layout are those of the final commit, on the extracted top cell (the 16 records of commit 406a611 gave the same codes and figures). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design notes on failures, section "Largest bank step over 20 MHz", hold the attempts, and the shortfall is an open item.
+The record holds the trim searches of commit f409f1e, whose circuit and layout are those of the final commit, on the reduced netlist of the extracted top cell (the 16 records of commit 406a611 gave the same codes and figures). The tuned codes run from 2 (the wcs corners) to 10 (the bcs corners), so on the reduced netlist every corner and crossing keeps at least two codes of room at each end, and the tuned centre lies within 10 MHz of 1575.42 MHz. The reduced netlist's largest step is 19.66 to 19.92 MHz (ff_hot_wcs, low power) against the architecture's 20 MHz. The range is 240.04 to 241.84 MHz at every corner and crossing but ss_cold, where it is 239.51 MHz (high gain) and 239.28 MHz (low power) against the architecture's 240 MHz. The routes of the top cell add about 11 fF to each tank end, and with every step within 0.3 MHz of 20 MHz at its worst corner no plate trim gains range without a step past 20 MHz. The design notes on failures, section "Largest bank step over 20 MHz", hold the attempts, and the shortfall is an open item.
 
 No bench takes its code from the record. conv compares its own trim search with it and prints the difference, which own rows hold at zero at the four locked corners in both modes, so a row whose code no longer matches the circuit fails CI. In the clean-clone run of commit 7f27231, against this record, every difference was zero.
 
@@ -247,9 +249,9 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the whole extracted core at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). The tuned codes keep their room at every corner and crossing, and the largest step holds its 20 MHz.
+`signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the reduced netlist of the extracted top cell at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). On the reduced netlist of the extracted top cell the tuned codes keep their two codes of room at every corner and crossing, and the largest step holds its 20 MHz.
 
-The tune record, both crossings records and the LO common-mode window were run again on the final circuit, benches and layout, and `doc/datasheet.md` was generated from them and the clean-clone run of commit 7f27231. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
+The tune record, both crossings records and the LO common-mode window were run again on the final circuit, benches and layout, and `doc/datasheet.md` was generated from them and the clean-clone run of commit 7f27231. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. `tcl/reduce.tcl`, which the check compares, differs from the records' commits in a comment alone, so `make datasheet` refuses the tune, crossings and window records until `make tune` and `make crossings` run again. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 
