@@ -144,7 +144,7 @@ The Netlist column is taken from the cell listing that signoff writes beside eac
 
 These rows are open items of `signoff/pending`:
 
-- bank_range (siemix_core): 239.28 MHz at ss_cold in low power (239.51 MHz in high gain) against 240 MHz; on the routed core the 4-bit binary bank's range and its 20 MHz largest step (19.92 MHz at ff_hot_wcs) meet at their joint limit after four recorded attempts (design notes on failures, section "Largest bank step over 20 MHz", On the routed core), and every corner and crossing keeps its trim room
+- bank_range (siemix_core): 239.28 MHz at ss_cold in low power (239.51 MHz in high gain) against 240 MHz; on the reduced netlist of the routed core the 4-bit binary bank's range and its 20 MHz largest step (19.92 MHz at ff_hot_wcs) meet at their joint limit after four recorded attempts (design notes on failures, section "Largest bank step over 20 MHz", On the routed core), and every corner and crossing keeps its trim room
 
 S11 and the balun balance over 1545 to 1605 MHz in high gain at code 9, at the four locked corners (`balun_curve` on the extracted core).
 
