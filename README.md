@@ -251,7 +251,7 @@ The noise figure of the whole chain is a Friis estimate from .noise, because ngs
 
 `signoff/pending` lists what is not met or not built, and CI prints it. It holds one row: the bank range on the reduced netlist of the extracted top cell at ss_cold, 239.28 MHz in low power and 239.51 MHz in high gain against the architecture's 240 MHz (see Tune record). On the reduced netlist of the extracted top cell the tuned codes keep their two codes of room at every corner and crossing, and the largest step holds its 20 MHz.
 
-The tune record, both crossings records and the LO common-mode window were run again on the final circuit, benches and layout, and `doc/datasheet.md` was generated from them and the clean-clone run of commit 7f27231. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. `tcl/reduce.tcl`, which the check compares, differs from the records' commits in a comment alone, so `make datasheet` refuses the tune, crossings and window records until `make tune` and `make crossings` run again. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
+The tune record, both crossings records and the LO common-mode window were run again on the final circuit, benches and layout, and `doc/datasheet.md` was generated from them and the clean-clone run of commit 7f27231. `make datasheet` prints beside every sign-off run and record the commit it ran on and writes nothing while a circuit, bench or layout file of the checkout differs from that commit, or while a record names no commit that git can check (review finding R20). It reads the tune record from `doc/tune.md` and the LO common-mode window from `doc/lo_window.md`. `tcl/reduce.tcl`, which the check compares, differs from the records' commits in a comment alone, so `make datasheet` refuses the tune, crossings and window records until `make tune` and `make crossings` run again. The locked limits now describe the two phase rows as taken at the tuned code, as their bench `bench/tuned.tcl` has always run them; the datasheet's two descriptions were changed to the locked words by hand, without a new run. The mixer's configuration names a corner ss_cold with typical passives, which is not the locked ss_cold (wcs passives). The design notes on failures hold every failure met so far with its cause and fix, and the review table is `doc/design_review.rst`.
 
 ## Sign-off
 

@@ -59,8 +59,8 @@ Figures are in the unit of their limit. Where a corner ran several times (mismat
 | gain_hg | High-gain conversion gain, tuned code, extracted core | at least 18 dB | 29.01 | 29.81 | 29.18 | 27.5 |  | 27.5 | ff_cold | extracted | met | siemix |
 | gain_lp | Low-power conversion gain, tuned code, extracted core | at least 12 dB | 22.39 | 22.85 | 22.47 | 21.34 |  | 21.34 | ff_cold | extracted | met | siemix |
 | s11_hg | High-gain S11, worst from 1545 to 1605 MHz | at most -10 dB | -19.52 | -19.14 | -18.81 | -13.37 |  | -13.37 | ff_cold | extracted | met | siemix |
-| phase_hg | Balun output phase difference, high gain, nominal code | at least 172, at most 188 deg | 182.2 | 181.9 | 182 | 182.2 |  | 182.2 | ff_cold | extracted | met | siemix |
-| phase_lp | Balun output phase difference, low power, nominal code | at least 172, at most 188 deg | 182 | 181.8 | 181.9 | 182 |  | 182 | tt | extracted | met | siemix |
+| phase_hg | Balun output phase difference, high gain, tuned code | at least 172, at most 188 deg | 182.2 | 181.9 | 182 | 182.2 |  | 182.2 | ff_cold | extracted | met | siemix |
+| phase_lp | Balun output phase difference, low power, tuned code | at least 172, at most 188 deg | 182 | 181.8 | 181.9 | 182 |  | 182 | tt | extracted | met | siemix |
 | phase_hg_mismatch | Balun output phase difference under mismatch, high gain | at least 172, at most 188 deg | 182.2 (worst of 30) |  |  |  |  | 182.2 | tt sample 30 | extracted | met | siemix |
 | phase_lp_mismatch | Balun output phase difference under mismatch, low power | at least 172, at most 188 deg | 182.1 (worst of 30) |  |  |  |  | 182.1 | tt sample 4 | extracted | met | siemix |
 | nf_hg | Balun noise figure at 1575.42 MHz, high gain, from .noise | at most 5.5 dB | 3.137 | 3.98 | 2.788 | 2.37 |  | 3.98 | ss_hot | extracted | met | siemix |
