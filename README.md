@@ -207,7 +207,7 @@ The design notes on failures, section "Mixer headroom under mismatch", hold the 
 
 ## Benches
 
-The main configuration runs alone on the 8 cores, with up to eight benches at once, and then its faults. The block configurations and the tcltests follow side by side, the mixer's with six jobs, the balun's with two and the others with one. In the clean-clone run of commit f2e899b the main configuration took 12.6 minutes and its faults 7.1 minutes, and the whole `.ci/run` took 27.0 minutes of wall time and 143 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16, R24). The run of commit abf54c9, with four jobs for every block configuration, took 29.2 minutes.
+The main configuration runs alone on the 8 cores, with up to eight benches at once, and then its faults. The block configurations and the tcltests follow side by side, the mixer's with six jobs, the balun's with two and the others with one. In the clean-clone run of commit f2e899b the main configuration took 12.6 minutes and its faults 7.1 minutes, and the whole `.ci/run` took 27.0 minutes of wall time and 143 minutes of user CPU time, against the architecture's 30 minutes on 8 cores (R16, R24). The run of commit abf54c9, with four jobs for every block configuration, took 29.2 minutes. The clean-clone run of commit 19990fd, whose circuits, benches and layout are those of f2e899b, took 33.6 minutes of wall time and 189.6 minutes of CPU time (187.6 user, 2.0 system, read with the shell's `times` after `.ci/run`), over both the 30 minutes and the 170 CPU minutes: its main configuration took 16.7 minutes and its faults 7.6 minutes, conv_hg at tt 77 s, wake_hg at tt 315 s and the model's mode transient at tt 487 s. conv_hg at tt run alone on the same machine straight after took 61 s, so on this machine eight benches at once run each about 1.3 times slower than one alone, and the budget is not held there.
 
 The table gives the ngspice time of each bench at a corner, the sum of the run times that ngspice reported for the bench's decks in the run of f2e899b, on the extracted top cell for the main configuration and on the extracted block with the other blocks as schematics for the block configurations, at tt and at the slowest locked corner. ngspice runs each deck on one thread, so this is close to its CPU time, but it also counts the time a run waited for a core under CI's load. The model bench runs its mode transient beside its four chain transients, so its wall time is about that of the mode transient and the AC sweeps.
 
